@@ -1,0 +1,36 @@
+# pemroflash
+CONFIG := signoff/pemroflash.toml
+SWEEPS := benches/sweeps.toml
+PYTHON ?= python3
+RUNS := build/signoff
+
+.PHONY: all netlists test sizing aperture frontend-check tt clean
+
+# typical conversion on the embedded default stimulus (sine at tt)
+all: netlists
+	signoff sim $(CONFIG) sine --corner tt
+	$(PYTHON) benches/plot_conversion.py $(RUNS)/pemroflash.sim.sine/spec/sine/tt/record.txt \
+	    build/conversion_tt.png
+
+netlists:
+	$(PYTHON) netlist/gen_encoder.py
+	$(PYTHON) netlist/gen_levels.py
+	$(PYTHON) benches/gen_converter_benches.py
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+sizing:
+	$(PYTHON) sizing/sweep.py
+
+# comparator aperture delay at taps 1, 16 and 31, both slow corners
+aperture:
+	signoff sim $(SWEEPS) aperture --corner ss_hot
+	signoff sim $(SWEEPS) aperture --corner ss_cold
+
+clean:
+	rm -rf build
+
+# front end with a shared VIN, thresholds against the slice benches
+frontend-check: netlists
+	signoff sim $(SWEEPS) frontend_check --corner tt

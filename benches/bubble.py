@@ -1,0 +1,115 @@
+#!/usr/bin/env python3
+"""Reads the bubble bench's waveforms and checks each registered code against the slope rule."""
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "netlist"))
+import gen_encoder as gen  # noqa: E402
+
+
+def load(name):
+    """Columns of a wrdata file by vector name, lower case and without v(...) or the xenc. prefix."""
+    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    with open(path) as f:
+        names = f.readline().split()
+        data = np.loadtxt(f, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise SystemExit(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    cols = {}
+    for k, n in enumerate(names):
+        n = n.lower()
+        if n.startswith("v(") and n.endswith(")"):
+            n = n[2:-1]
+        cols[n.split(".")[-1]] = data[:, k]
+    missing = [s for s in ["time"] + gen.SAVED if s not in cols]
+    if missing:
+        raise SystemExit(f"{path}: missing vectors {missing}")
+    return cols
+
+
+def crossings(t, v, level, start, stop, direction=0):
+    """Times where v crosses level inside [start, stop]; direction +1 rising, -1 falling, 0 both."""
+    above = v > level
+    idx = np.nonzero(above[1:] != above[:-1])[0]
+    out = []
+    for i in idx:
+        rising = above[i + 1]
+        if direction and (rising != (direction > 0)):
+            continue
+        tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+        if start <= tc <= stop:
+            out.append(tc)
+    return out
+
+
+def code_at(w, time, vdd):
+    i = np.searchsorted(w["time"], time)
+    return sum((1 << b) for b in range(5) if w[f"d{b}"][i] > vdd / 2)
+
+
+def cycle_start(c):
+    return (gen.WARMUP + c) * gen.PERIOD
+
+
+def eval_window(w, c, vdd):
+    """EVAL rise in conversion c and the end of its window, or None.
+
+    The window ends at the register's capture (CLK rising) or at an earlier clear of EVAL,
+    since the next DIR and the next latches may move Z after the capture.
+    """
+    t0 = cycle_start(c)
+    up = crossings(w["time"], w["eval"], vdd / 2, t0, t0 + gen.PERIOD, +1)
+    if not up:
+        return None
+    down = crossings(w["time"], w["eval"], vdd / 2, up[0], t0 + gen.PERIOD, -1)
+    return up[0], (down[0] if down else t0 + gen.PERIOD)
+
+
+def z_timing(w, c, vdd):
+    """(moves after EVAL, EVAL rise minus last Z crossing) for conversion c."""
+    t0 = cycle_start(c)
+    window = eval_window(w, c, vdd)
+    if window is None:
+        return 1, -gen.PERIOD
+    rise, clear = window
+    moves, last = 0, t0
+    for i in range(1, 32):
+        z = w[f"z{i}"]
+        moves += len(crossings(w["time"], z, vdd / 2, rise, clear))
+        before = crossings(w["time"], z, vdd / 2, t0, rise)
+        if before:
+            last = max(last, before[-1])
+    return moves, rise - last
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w = load("bubble.dat")
+    cycles, checks = gen.bubble_schedule()
+    if w["time"][-1] < cycle_start(len(cycles)) + 1.6e-9:
+        raise SystemExit("bubble.dat ends before the last code is registered")
+    correct = moved = 0
+    margin = None
+    for check in checks:
+        c = check["cycle"]
+        got = code_at(w, cycle_start(c) + gen.PERIOD + 1.5e-9, vdd)
+        moves, m = z_timing(w, c, vdd)
+        _, m_prev = z_timing(w, c - 1, vdd)
+        margin = min(x for x in (margin, m, m_prev) if x is not None)
+        moved += moves > 0
+        if got == check["want"]:
+            correct += 1
+        else:
+            print(f"miss {check['name']}: got {got}, want {check['want']}")
+        if moves:
+            print(f"z moved after EVAL in {check['name']}")
+    print(f"correct_cases = {correct}")
+    print(f"z_moves_after_eval = {moved}")
+    print(f"z_eval_margin_ns = {margin * 1e9:.4f}")
+
+
+if __name__ == "__main__":
+    main()

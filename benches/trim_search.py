@@ -1,0 +1,175 @@
+"""Trim search of the comparator slices: the code from the MSB on the comparator's decision,
+then the nearer of the code found and the next one, and threshold searches by bisection.
+
+Each search is a generator that yields (code, vin) requests and is sent the comparator's
+decision (True when it calls the input above its threshold). run_lockstep() drives many
+searches together, one request each per simulation round.
+"""
+
+from dataclasses import dataclass
+import re
+
+BITS = 4
+CODES = 1 << BITS
+MID_CODE = 1 << (BITS - 1)
+
+
+class SearchError(Exception):
+    pass
+
+
+@dataclass
+class SliceResult:
+    ideal: float
+    before: float
+    code: int
+    after: float
+    step: float
+    found: int
+
+    @property
+    def error_before(self):
+        return abs(self.before - self.ideal)
+
+    @property
+    def residual(self):
+        return self.after - self.ideal
+
+
+def check_decision(decision):
+    if decision is not True and decision is not False:
+        raise SearchError(f"no decision from the comparator (got {decision!r})")
+    return decision
+
+
+def threshold_search(code, center, span, resolution):
+    """Bisects the input between center - span and center + span to resolution."""
+    if span <= 0 or resolution <= 0:
+        raise SearchError("span and resolution must be positive")
+    low, high = center - span, center + span
+    seen_above = seen_below = False
+    while high - low > resolution:
+        middle = 0.5 * (low + high)
+        if check_decision((yield code, middle)):
+            high, seen_above = middle, True
+        else:
+            low, seen_below = middle, True
+
+    # the bracket's own ends are tested only when bisection never went that way
+    if not seen_above and not check_decision((yield code, center + span)):
+        raise SearchError(f"threshold at code {code} is above {center + span:.6f} V")
+    if not seen_below and check_decision((yield code, center - span)):
+        raise SearchError(f"threshold at code {code} is below {center - span:.6f} V")
+    return 0.5 * (low + high)
+
+
+def code_search(ideal, rising):
+    """Sets the bits from the MSB with the input at its ideal threshold.
+
+    rising says whether the threshold rises with the code. The result is the last code whose
+    threshold lies on the starting side of the ideal, so the next code lies on the other side.
+    """
+    code = 0
+    for bit in reversed(range(BITS)):
+        trial = code | (1 << bit)
+        above = check_decision((yield trial, ideal))
+        if above == rising:
+            code = trial
+    return code
+
+
+def nearest_code(ideal, thresholds, rising):
+    """Picks the code whose threshold is nearer the ideal, from two neighbouring codes."""
+    if len(thresholds) != 2:
+        raise SearchError("nearest-code choice needs exactly two codes")
+    lower, upper = sorted(thresholds)
+    if upper != lower + 1:
+        raise SearchError(f"codes {lower} and {upper} are not neighbours")
+    step = thresholds[upper] - thresholds[lower]
+    if (step > 0) != rising or step == 0:
+        raise SearchError(f"threshold moves the wrong way from code {lower} to {upper} ({step * 1e3:+.3f} mV)")
+    chosen = min((lower, upper), key=lambda code: abs(thresholds[code] - ideal))
+    return chosen, abs(step)
+
+
+def trim_slice(ideal, rising, span, near_span, resolution):
+    before = yield from threshold_search(MID_CODE, ideal, span, resolution)
+    found = yield from code_search(ideal, rising)
+
+    # the last code has no next one, so its lower neighbour gives the step
+    pair = (found, found + 1) if found < CODES - 1 else (found - 1, found)
+    thresholds = {}
+    for code in pair:
+        thresholds[code] = yield from threshold_search(code, ideal, near_span, resolution)
+    chosen, step = nearest_code(ideal, thresholds, rising)
+    return SliceResult(ideal=ideal, before=before, code=chosen, after=thresholds[chosen],
+                       step=step, found=found)
+
+
+def run_lockstep(searches, simulate, max_rounds=200):
+    """Runs searches together. simulate(requests) gets {name: (code, vin)} and returns {name: decision}."""
+    results, pending, generators = {}, {}, dict(searches)
+    for name, generator in generators.items():
+        try:
+            pending[name] = next(generator)
+        except StopIteration as stop:
+            results[name] = stop.value
+
+    rounds = 0
+    while pending:
+        rounds += 1
+        if rounds > max_rounds:
+            raise SearchError(f"searches still open after {max_rounds} rounds: {sorted(pending)}")
+        decisions = simulate(dict(pending))
+        for name in list(pending):
+            if name not in decisions:
+                raise SearchError(f"no decision for {name}")
+            try:
+                pending[name] = generators[name].send(check_decision(decisions[name]))
+            except StopIteration as stop:
+                results[name] = stop.value
+                del pending[name]
+    return results, rounds
+
+
+def worst(values):
+    """The entry of largest magnitude, as (name, value)."""
+    if not values:
+        raise SearchError("no values to pick the worst from")
+    name = max(values, key=lambda key: abs(values[key]))
+    return name, values[name]
+
+
+# reading ngspice output
+
+LEVEL = re.compile(r"^\s*(?:v\()?(\w+)\)?(?:\[\w+\])?\s*=\s*(\S+)\s*$")
+
+
+def read_levels(text, nets):
+    """Final voltages of the named nets from ngspice 'print' lines; every net exactly once."""
+    levels = {}
+    for line in text.splitlines():
+        match = LEVEL.match(line)
+        if not match or match.group(1).lower() not in nets:
+            continue
+        net = match.group(1).lower()
+        if net in levels:
+            raise SearchError(f"{net} printed twice")
+        try:
+            levels[net] = float(match.group(2))
+        except ValueError:
+            raise SearchError(f"unreadable level for {net}: {match.group(2)!r}") from None
+    missing = [net for net in nets if net not in levels]
+    if missing:
+        raise SearchError(f"no level for {', '.join(missing[:5])}")
+    return levels
+
+
+def decision(outp, outn, vdd):
+    """True when OUTP won, False when OUTN won. A pair that has not split raises."""
+    high, low = 0.7 * vdd, 0.3 * vdd
+    if outp > high and outn < low:
+        return True
+    if outn > high and outp < low:
+        return False
+    raise SearchError(f"comparator has not decided (OUTP {outp:.3f} V, OUTN {outn:.3f} V)")

@@ -1,0 +1,152 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was built, by working concrete cases through it and
+recomputing its budgets. A second review of the plan and the specification added the cases
+R1 to R5 below. Each row gives the failing case, how much it matters, the fix that is now in the
+design, the test or run that covers it and where it stands. Figures name the run that made them
+and all come from the schematic, since nothing is drawn yet.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR1
+     - A trim search that sets each bit on the decision's sign alone ends on the code below the
+       ideal threshold, so up to a whole step is left (4.49 mV worst at a 4.5 mV step).
+     - breaks trim_error
+     - After the four steps the thresholds at the code found and at the next code are measured
+       and the nearer is kept. The step is held at or below 5 mV at tt.
+     - tests/test_trim_search.py (a comparator 0.9 step past a boundary picks the upper code),
+       the trim bench's per-slice code, step and residual.
+     - DR1_STATUS
+   * - DR2
+     - Trim units on one node only give 5.8 mid-scale steps of reach and leave 2 to 4 mV of
+       offset at mid-scale.
+     - breaks trim_range
+     - Mirror array: units 1, 2, 4 and 8 on each first-stage node, bit and complement, switched
+       at the grounded bottom plates, with the ballast on both nodes.
+     - trimrange prints the reach up and down and every step at taps 1, 16 and 31.
+     - DR2_STATUS
+   * - DR3
+     - The step follows ID/gm, which changes two to three times along the ladder and 1.5 times
+       over temperature, so one sizing misses either the reach at tap 1 or the step at tap 31.
+     - breaks trim_range or trim_error
+     - Ballast graded by tap group, input pair at L of 0.26 um or more and out of weak
+       inversion at tap 1.
+     - trimrange at taps 1, 16 and 31 at every corner, trim prints all 31 steps at tt.
+     - DR3_STATUS
+   * - DR4
+     - A late decision moves Z after the ROM has started, so codes k and k-1 OR together
+       (15 and 16 give 31).
+     - risks sndr, defeats the monitor
+     - Self-timed EVAL from the comparators' completion through a matched delay, with CLK
+       falling as the backstop and a PRE pulse after capture. An undecided comparator keeps its
+       previous T.
+     - encdelay releases latch 8, 16 or 24 at 1.6, 1.8 and 1.95 ns and counts union codes.
+     - DR4_STATUS
+   * - DR5
+     - The encoder delay was budgeted as two separate sums, which the self-timed evaluation
+       does not follow.
+     - breaks encoder_delay as worded
+     - One interval, from the last SR latch output edge to the last bit of B within 10% of its
+       rail, also printed from the first edge, with the Z-to-EVAL margin.
+     - encdelay at ss_hot.
+     - DR5_STATUS
+   * - DR6
+     - A reference taken at the CLK pin is 0.2 to 0.35 ns off the real sampling instant, the
+       ramp's end gives an unclipped ideal code of 33 and the first register value is no
+       conversion.
+     - risks function_typical, function_corners, ramp_codes
+     - The sampling delay that best fits the record is searched over 0 to 0.6 ns and fails at
+       the window's edge. The ideal code is clipped, codes are aligned by one cycle and the
+       first two are dropped.
+     - tests/test_conversion.py.
+     - DR6_STATUS
+   * - DR7
+     - All 31 first stages kick VIN and the taps at once, which bows the thresholds by 1.7 to
+       3.6 LSB where the slice benches see nothing.
+     - risks trim_error, ramp_codes, function rows
+     - A cap_cmim on every tap, a 1.6 kohm ladder, pair L of 0.26 um or more, and each slice
+       of the trim deck fed through 31 x 100 ohm with a 31st of the VIN wire load.
+     - The whole-converter ramp at every corner, and a make target comparing the front end
+       with a shared VIN against the slices.
+     - DR7_STATUS
+   * - DR8
+     - The sampling instant follows the first stage's integration time, which varies along the
+       ladder (188 ps spread costs 3 dB of SNDR).
+     - risks sndr
+     - Spread held to 100 ps, first-stage current within about 1.6 times along the ladder.
+     - benches/aperture.sp (``make aperture``).
+     - DR8_STATUS
+   * - DR9
+     - The benches and faults may take over 30 minutes on 8 cores, and a whole-converter run
+       10 to 21 minutes.
+     - weakens margin
+     - Power from 32 conversions, ramp500 from 64, faults at short benches, the first
+       converter run timed before its bench's minutes were set.
+     - doc/cpu_time.rst.
+     - DR9_STATUS
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - R1
+     - With VIN on tap 16, both comparator outputs rise together and hang near mid-rail. A bare
+       NOR latch loses its stored T, resolves late after CLK falls and moves Z after the
+       backstop EVAL, so 15 and 16 merge into 31. An XOR completion is undefined at mid-rail.
+     - risks sndr, defeats the monitor
+     - A mutual-exclusion filter in pf_srlatch ahead of the latch and the completion: its
+       outputs stay low until the pair has split, so an undecided comparator keeps its T.
+     - encdelay case on tap 16 still undecided when CLK falls, counted in union_codes.
+     - R1_STATUS
+   * - R2
+     - One drawn ballast group, extracted and placed at both ladder ends, misstates the
+       decision time and the trim step at the other end.
+     - risks comparator_decision, trim_error
+     - The layout draws both end groups, and each extracted slice is used at its own tap.
+     - Not built yet: the slice is not drawn.
+     - Open, on the pending list.
+   * - R3
+     - No bench runs the slope tracker with the correction cells, so a late or inverted DIR
+       passes every row.
+     - risks bubble_correction in use
+     - A d_cosim bench at every corner with the tracker driving DIR at its routed delay, the
+       real pf_evaltime and bubbles after rising and falling codes, checked against the slope
+       rule.
+     - Not built yet: the tracker is not written.
+     - Open, on the pending list.
+   * - R4
+     - The bubble bench timed EVAL itself, so a slow XOR at ss_cold could let the ROM evaluate
+       before Y settles and read 31 for 17.
+     - breaks bubble_correction
+     - The bubble bench holds the real pf_evaltime at every corner and counts the cases in
+       which a Z moves after EVAL rises (its own row, bubble_eval_order, at 0).
+     - bubble at every corner.
+     - R4_STATUS
+   * - R5
+     - The model trims again at each corner, which a part with static trim cannot do.
+     - risks sndr
+     - The model searches the trim codes once at a stated production condition and keeps them
+       at ss_hot and ss_cold.
+     - Not built yet: the model is not written.
+     - Open, on the pending list.

@@ -1,0 +1,71 @@
+# pemroflash
+
+pemroflash is a 5-bit, 250 MS/s flash ADC hard macro for IHP SG13G2. It watches a processor's
+core rail, already scaled into 0.65 to 1.05 V, so that adaptive-clock logic sees a droop one cycle
+after it is sampled. Its encoder is a modified ROM whose even-bit correction cells use the
+direction of the input slope (DIR) to blame a single bubble on the right comparator: on a rising
+input the zero below the 1-0 transition is taken as the error, on a falling input the top one.
+The technique follows M. A. Bellavin, D. O. Budanov and A. S. Korotkov, "A Bubble Error
+Correction in a Modified ROM Thermometer-to-Binary Encoder" (translated title), Sections III to V.
+
+Every block is a hand-written SPICE subcircuit on the kit's 1.2 V devices, sized from the gm/ID
+and delay tables in sizing/. Nothing is drawn yet, so every figure below is from the schematic.
+
+```
+ VIN ─┬───────────┬──── ... ───┐
+      │           │            │
+    ┌─┴─┐       ┌─┴─┐        ┌─┴─┐   P/N    ┌─────────┐  T   ┌────────┐  Y   ┌─────┐  Z   ┌─────┐  B  ┌─────┐
+    │cmp│ ...   │cmp│  ...   │cmp│ ───────► │ SR x31  │ ───► │corr x15│ ───► │ a·b̄ │ ───► │ ROM │ ──► │ reg │ ──► D[4:0]
+    └─┬─┘       └─┬─┘        └─┬─┘          │ +filter │      │odd x16 │      │ x31 │      │5 BL │     └─────┘
+  tap1│ rppd ladder│tap k  tap31│           └────┬────┘      └───▲────┘      └─────┘      └──▲──┘
+VREFN ┴────────────┴──── ... ───┴ VREFP          │ DONE         DIR                  EVAL, PRE │
+ CLK ──► pf_clkgen ──► CLKC/CLKCB to 31 comparators, CK ──► pf_evaltime ─────────────────────┘
+ TRIM[123:0] ──► 4 bits per comparator, static
+```
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) |
+| VIN | input | 0.65 to 1.05 V |
+| VREFP, VREFN | input | ladder references, 1.05 V and 0.65 V |
+| CLK | input | 250 MHz, 50% duty |
+| DIR | input | slope direction, 1 for a rising input |
+| RSTN | input | slope tracker reset, active low (the tracker is not in the netlist yet, so the pin is unconnected) |
+| TRIM[4k-1:4k-4] | input | static trim code of comparator k, offset binary, mid-scale 1000 |
+| D[4:0] | output | code, registered on CLK rising, one cycle after the sample |
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+`make` regenerates the netlists, runs a typical conversion of the embedded sine (tt, 1.2 V,
+27 C) on transistors, prints the codes against the sampled input and writes
+build/conversion_tt.png.
+
+`make test` runs the tests of the measurement code and of the trim search. CI (.ci/run) calls it,
+then signs off.
+
+Sign-off needs `signoff`, which is installed on the build machine. `signoff run
+signoff/pemroflash.toml` runs every bench at every corner of the specification. Only a last line
+of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
+list, signoff/pending, which CI prints.
+
+Other targets: `make sizing` sweeps the gm/ID and delay tables, `make aperture` runs the aperture
+bench at both slow corners, `make netlists` types out the generated netlists and decks.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| cells/ | leaf blocks, one subcircuit a file |
+| netlist/ | front end, encoder and top level, typed out by the scripts beside them |
+| benches/ | ngspice decks, the trim search command and the post scripts |
+| measure/ | code error of a converter record |
+| sizing/ | gm/ID and delay tables and the script that sweeps them |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, cases and planted faults |
+| doc/ | design review table, design notes |
