@@ -4,7 +4,7 @@ SWEEPS := benches/sweeps.toml
 PYTHON ?= python3
 RUNS := build/signoff
 
-.PHONY: all netlists test sizing aperture frontend-check tt clean
+.PHONY: all netlists test sizing aperture clkgen frontend-check tt clean
 
 # typical conversion on the embedded default stimulus (sine at tt)
 all: netlists
@@ -27,6 +27,10 @@ sizing:
 aperture:
 	signoff sim $(SWEEPS) aperture --corner ss_hot
 	signoff sim $(SWEEPS) aperture --corner ss_cold
+
+# clock spine skew and power at tt
+clkgen:
+	signoff sim $(SWEEPS) clkgen --corner tt
 
 clean:
 	rm -rf build

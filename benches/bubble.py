@@ -10,14 +10,20 @@ sys.path.insert(0, os.path.join(ROOT, "netlist"))
 import gen_encoder as gen  # noqa: E402
 
 
-def load(name):
+def load(path):
     """Columns of a wrdata file by vector name, lower case and without v(...) or the xenc. prefix."""
-    path = os.path.join(os.environ["SIGNOFF_DIR"], name)
+    if not os.path.exists(path):
+        raise SystemExit(f"{path}: missing")
     with open(path) as f:
         names = f.readline().split()
-        data = np.loadtxt(f, ndmin=2)
+        try:
+            data = np.loadtxt(f, ndmin=2)
+        except ValueError as err:
+            raise SystemExit(f"{path}: unreadable row ({err})")
     if data.shape[0] < 10 or data.shape[1] != len(names):
         raise SystemExit(f"{path}: {data.shape[0]} rows of {data.shape[1]} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SystemExit(f"{path}: values that are not numbers")
     cols = {}
     for k, n in enumerate(names):
         n = n.lower()
@@ -27,6 +33,9 @@ def load(name):
     missing = [s for s in ["time"] + gen.SAVED if s not in cols]
     if missing:
         raise SystemExit(f"{path}: missing vectors {missing}")
+    # wrdata's five digits can repeat a time stamp, but never step back
+    if np.any(np.diff(cols["time"]) < 0):
+        raise SystemExit(f"{path}: time steps back")
     return cols
 
 
@@ -46,12 +55,19 @@ def crossings(t, v, level, start, stop, direction=0):
 
 
 def code_at(w, time, vdd):
+    if time > w["time"][-1]:
+        raise SystemExit(f"no data at {time * 1e9:.3f} ns")
     i = np.searchsorted(w["time"], time)
     return sum((1 << b) for b in range(5) if w[f"d{b}"][i] > vdd / 2)
 
 
 def cycle_start(c):
     return (gen.WARMUP + c) * gen.PERIOD
+
+
+def registered(w, c, vdd):
+    """The code of conversion c, read from the register after the next CLK rise."""
+    return code_at(w, cycle_start(c) + gen.PERIOD + 1.5e-9, vdd)
 
 
 def eval_window(w, c, vdd):
@@ -69,7 +85,10 @@ def eval_window(w, c, vdd):
 
 
 def z_timing(w, c, vdd):
-    """(moves after EVAL, EVAL rise minus last Z crossing) for conversion c."""
+    """(Z crossings after EVAL, EVAL rise minus last Z crossing) for conversion c.
+
+    A conversion without an EVAL rise counts as one move and a margin of minus one period.
+    """
     t0 = cycle_start(c)
     window = eval_window(w, c, vdd)
     if window is None:
@@ -85,30 +104,57 @@ def z_timing(w, c, vdd):
     return moves, rise - last
 
 
-def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    w = load("bubble.dat")
-    cycles, checks = gen.bubble_schedule()
+def pre_gap(w, c, vdd):
+    """EVAL rise minus the end of the PRE pulse before it in conversion c, or None."""
+    window = eval_window(w, c, vdd)
+    if window is None:
+        return None
+    ends = crossings(w["time"], w["pre"], vdd / 2, cycle_start(c), window[0], -1)
+    return window[0] - ends[-1] if ends else None
+
+
+def evaluate(w, vdd, cycles, checks):
+    """Figures and report lines for the bubble cases in checks."""
     if w["time"][-1] < cycle_start(len(cycles)) + 1.6e-9:
-        raise SystemExit("bubble.dat ends before the last code is registered")
+        raise SystemExit("the waveforms end before the last code is registered")
+    lines = []
     correct = moved = 0
-    margin = None
+    margin = gap = None
     for check in checks:
         c = check["cycle"]
-        got = code_at(w, cycle_start(c) + gen.PERIOD + 1.5e-9, vdd)
+        got = registered(w, c, vdd)
         moves, m = z_timing(w, c, vdd)
-        _, m_prev = z_timing(w, c - 1, vdd)
-        margin = min(x for x in (margin, m, m_prev) if x is not None)
+        margin = m if margin is None else min(margin, m)
+        if eval_window(w, c, vdd) is not None:
+            g = pre_gap(w, c, vdd)
+            if g is None:
+                raise SystemExit(f"{check['name']}: no PRE pulse ends before EVAL rises")
+            gap = g if gap is None else min(gap, g)
         moved += moves > 0
         if got == check["want"]:
             correct += 1
         else:
-            print(f"miss {check['name']}: got {got}, want {check['want']}")
+            lines.append(f"miss {check['name']}: got {got}, want {check['want']}")
         if moves:
-            print(f"z moved after EVAL in {check['name']}")
-    print(f"correct_cases = {correct}")
-    print(f"z_moves_after_eval = {moved}")
-    print(f"z_eval_margin_ns = {margin * 1e9:.4f}")
+            lines.append(f"z moved after EVAL in {check['name']}")
+    if margin is None or gap is None:
+        raise SystemExit("no bubble case with an EVAL to check")
+    figures = {"correct_cases": correct, "z_moves_after_eval": moved, "z_eval_margin_ns": margin * 1e9,
+               "pre_eval_gap_ns": gap * 1e9}
+    return figures, lines
+
+
+def main():
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    w = load(os.path.join(os.environ["SIGNOFF_DIR"], "bubble.dat"))
+    cycles, checks = gen.bubble_schedule()
+    figures, lines = evaluate(w, vdd, cycles, checks)
+    for line in lines:
+        print(line)
+    print(f"correct_cases = {figures['correct_cases']}")
+    print(f"z_moves_after_eval = {figures['z_moves_after_eval']}")
+    print(f"z_eval_margin_ns = {figures['z_eval_margin_ns']:.4f}")
+    print(f"pre_eval_gap_ns = {figures['pre_eval_gap_ns']:.4f}")
 
 
 if __name__ == "__main__":

@@ -126,72 +126,76 @@ xcmp31 inp inn cr4 br4 p31 n31 high low low low vdd 0 pf_cmp
 xlat31 p31 n31 t31 tb31 done31 vdd 0 pf_srlatch
 
 .options method=gear reltol=1e-4
-.save v(clk) v(c0) v(b0) v(cl4) v(cr4) v(bl4) v(br4) v(ck) i(vclk) v(p16) v(n16)
-.tran 2p {1n+5*period}
+.save v(vdd) v(clk) v(c0) v(b0) v(cl4) v(cr4) v(bl4) v(br4) v(ck) i(vclk) v(p16) v(n16)
+* the second cycle is measured, since nothing in the bench settles slower than one period
+.tran 5p {1n+2*period+0.2n}
 
 .control
 run
-let half = vdd/2
-let lo = 0.1*vdd
-let hi = 0.9*vdd
-let t0 = 1n + 3*4n - 0.5n
+let vsupply = v(vdd)[0]
+let half = vsupply/2
+let lo = 0.1*vsupply
+let hi = 0.9*vsupply
+let t0 = 1n + 4n - 0.5n
 
 * evaluate edge: CLKC rises, CLKCB falls
-meas tran e_c0 when v(c0)=half rise=1 td=t0
-meas tran e_cl when v(cl4)=half rise=1 td=t0
-meas tran e_cr when v(cr4)=half rise=1 td=t0
-meas tran e_b0 when v(b0)=half fall=1 td=t0
-meas tran e_bl when v(bl4)=half fall=1 td=t0
-meas tran e_br when v(br4)=half fall=1 td=t0
+meas tran e_c0 when v(c0)=$&half rise=1 td=$&t0
+meas tran e_cl when v(cl4)=$&half rise=1 td=$&t0
+meas tran e_cr when v(cr4)=$&half rise=1 td=$&t0
+meas tran e_b0 when v(b0)=$&half fall=1 td=$&t0
+meas tran e_bl when v(bl4)=$&half fall=1 td=$&t0
+meas tran e_br when v(br4)=$&half fall=1 td=$&t0
 
 * reset edge: CLKC falls, CLKCB rises
-meas tran r_c0 when v(c0)=half fall=1 td=t0
-meas tran r_cl when v(cl4)=half fall=1 td=t0
-meas tran r_cr when v(cr4)=half fall=1 td=t0
-meas tran r_b0 when v(b0)=half rise=1 td=t0
-meas tran r_bl when v(bl4)=half rise=1 td=t0
-meas tran r_br when v(br4)=half rise=1 td=t0
+meas tran r_c0 when v(c0)=$&half fall=1 td=$&t0
+meas tran r_cl when v(cl4)=$&half fall=1 td=$&t0
+meas tran r_cr when v(cr4)=$&half fall=1 td=$&t0
+meas tran r_b0 when v(b0)=$&half rise=1 td=$&t0
+meas tran r_bl when v(bl4)=$&half rise=1 td=$&t0
+meas tran r_br when v(br4)=$&half rise=1 td=$&t0
 
-let emax = max(max(max(e_c0, e_cl), max(e_cr, e_b0)), max(e_bl, e_br))
-let emin = min(min(min(e_c0, e_cl), min(e_cr, e_b0)), min(e_bl, e_br))
-let rmax = max(max(max(r_c0, r_cl), max(r_cr, r_b0)), max(r_bl, r_br))
-let rmin = min(min(min(r_c0, r_cl), min(r_cr, r_b0)), min(r_bl, r_br))
-let skew_eval_ps = (emax - emin)*1e12
-let skew_reset_ps = (rmax - rmin)*1e12
+* skew between comparators: spread of one line's edge along the spine. The offset between
+* CLKC and CLKCB is the same at every comparator and is printed as pair_*.
+let ec = max(max(e_c0, e_cl), e_cr) - min(min(e_c0, e_cl), e_cr)
+let eb = max(max(e_b0, e_bl), e_br) - min(min(e_b0, e_bl), e_br)
+let rc = max(max(r_c0, r_cl), r_cr) - min(min(r_c0, r_cl), r_cr)
+let rb = max(max(r_b0, r_bl), r_br) - min(min(r_b0, r_bl), r_br)
+let skew_eval_ps = max(ec, eb)*1e12
+let skew_reset_ps = max(rc, rb)*1e12
 let skew_ps = max(skew_eval_ps, skew_reset_ps)
 let pair_eval_ps = abs(e_c0 - e_b0)*1e12
 let pair_reset_ps = abs(r_c0 - r_b0)*1e12
 let spine_ps = max(abs(e_cl - e_c0), abs(e_bl - e_b0))*1e12
 
 * clock pin to spine middle
-meas tran t_clk when v(clk)=half rise=1 td=t0
+meas tran t_clk when v(clk)=$&half rise=1 td=$&t0
 let delay_ps = (e_c0 - t_clk)*1e12
 
 * edges at the far end of the spine, 10-90%
-meas tran c_r1 when v(cl4)=lo rise=1 td=t0
-meas tran c_r2 when v(cl4)=hi rise=1 td=t0
-meas tran c_f1 when v(cl4)=hi fall=1 td=t0
-meas tran c_f2 when v(cl4)=lo fall=1 td=t0
-meas tran b_r1 when v(bl4)=lo rise=1 td=t0
-meas tran b_r2 when v(bl4)=hi rise=1 td=t0
-meas tran b_f1 when v(bl4)=hi fall=1 td=t0
-meas tran b_f2 when v(bl4)=lo fall=1 td=t0
+meas tran c_r1 when v(cl4)=$&lo rise=1 td=$&t0
+meas tran c_r2 when v(cl4)=$&hi rise=1 td=$&t0
+meas tran c_f1 when v(cl4)=$&hi fall=1 td=$&t0
+meas tran c_f2 when v(cl4)=$&lo fall=1 td=$&t0
+meas tran b_r1 when v(bl4)=$&lo rise=1 td=$&t0
+meas tran b_r2 when v(bl4)=$&hi rise=1 td=$&t0
+meas tran b_f1 when v(bl4)=$&hi fall=1 td=$&t0
+meas tran b_f2 when v(bl4)=$&lo fall=1 td=$&t0
 let clkc_rise_ps = (c_r2 - c_r1)*1e12
 let clkc_fall_ps = (c_f2 - c_f1)*1e12
 let clkcb_rise_ps = (b_r2 - b_r1)*1e12
 let clkcb_fall_ps = (b_f2 - b_f1)*1e12
-meas tran k_r1 when v(ck)=lo rise=1 td=t0
-meas tran k_r2 when v(ck)=hi rise=1 td=t0
-meas tran k_f1 when v(ck)=hi fall=1 td=t0
-meas tran k_f2 when v(ck)=lo fall=1 td=t0
+meas tran k_r1 when v(ck)=$&lo rise=1 td=$&t0
+meas tran k_r2 when v(ck)=$&hi rise=1 td=$&t0
+meas tran k_f1 when v(ck)=$&hi fall=1 td=$&t0
+meas tran k_f2 when v(ck)=$&lo fall=1 td=$&t0
 let ck_rise_ps = (k_r2 - k_r1)*1e12
 let ck_fall_ps = (k_f2 - k_f1)*1e12
-meas tran k_d when v(ck)=half rise=1 td=t0
+meas tran k_d when v(ck)=$&half rise=1 td=$&t0
 let ck_delay_ps = (k_d - t_clk)*1e12
 
-* power over two whole periods
-meas tran iclk avg i(vclk) from=9n to=17n
-let power_mw = -iclk*vdd*1e3
+* power over one whole period
+meas tran iclk avg i(vclk) from=5n to=9n
+let power_mw = -iclk*vsupply*1e3
 
 echo "skew_ps = $&skew_ps"
 echo "skew_eval_ps = $&skew_eval_ps"

@@ -1,4 +1,5 @@
 pf_cmp decision time at 6.25 mV overdrive, taps 1 and 31, mid-scale trim
+.include $ROOT/netlist/pf_ballast.spice
 
 .param period=4n overdrive=6.25m
 * tap voltages of the 1.597 kohm ladder between the two 10 ohm reference feeds
@@ -39,18 +40,19 @@ vin31 in31src 0 pwl(0 {vtap31+overdrive}
 + {3.5n+2*period} {vtap31+overdrive} {3.6n+2*period} {vtap31-overdrive}
 + {3.5n+3*period} {vtap31-overdrive} {3.6n+3*period} {vtap31+overdrive}
 + {3.5n+4*period} {vtap31+overdrive} {3.6n+4*period} {vtap31-overdrive})
-rin1 in1src in1 100
-rin31 in31src in31 100
-cin1 in1 0 5f
-cin31 in31 0 5f
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire
+rin1 in1src in1 3100
+rin31 in31src in31 3100
+cin1 in1 0 2f
+cin31 in31 0 2f
 
 * trim 1000
 xhi trhi vdd 0 sg13g2_tiehi
 xlo trlo vdd 0 sg13g2_tielo
 
 * slices with their group's ballast
-xcmp1 in1 tap1 clk clkb outp1 outn1 trhi trlo trlo trlo vdd1 0 pf_cmp ballast=16
-xcmp31 in31 tap31 clk clkb outp31 outn31 trhi trlo trlo trlo vdd31 0 pf_cmp ballast=16
+xcmp1 in1 tap1 clk clkb outp1 outn1 trhi trlo trlo trlo vdd1 0 pf_cmp ballast={ballast_tap1}
+xcmp31 in31 tap31 clk clkb outp31 outn31 trhi trlo trlo trlo vdd31 0 pf_cmp ballast={ballast_tap31}
 
 * next stage, one NOR input and 2 fF of wire on each output
 xloadp1 lp1 outp1 trlo vdd 0 sg13g2_nor2_1
@@ -117,8 +119,8 @@ if worst31 > worst
   let worst = worst31
 end
 
-* first stage of cycle 1: tail voltage 0.2 ns into evaluation, time for the
-* first-stage nodes to fall to VDD/2
+* first stage of cycle 1: tail voltage 0.3 ns after the clock source edge (about
+* 0.15 ns into evaluation), time for the first-stage nodes to fall to VDD/2
 let start = 5e-9
 let probe = start + 0.3e-9
 meas tran tclk when v(clk)=$&half rise=1 from=$&start

@@ -25,7 +25,7 @@ xclock clk clkin vddb 0 sg13g2_buf_4
 xhigh high vddb 0 sg13g2_tiehi
 xlow low vddb 0 sg13g2_tielo
 
-xfront vin vrefp vrefn clk ck
+xfront vdd 0 vin vrefp vrefn clk ck
 + low low low high low low low high low low low high low low low high
 + low low low high low low low high low low low high low low low high
 + low low low high low low low high low low low high low low low high
@@ -36,7 +36,7 @@ xfront vin vrefp vrefn clk ck
 + low low low high low low low high low low low high
 + p1 p2 p3 p4 p5 p6 p7 p8 p9 p10 p11 p12 p13 p14 p15 p16 p17 p18 p19 p20 p21 p22 p23 p24 p25
 + p26 p27 p28 p29 p30 p31 n1 n2 n3 n4 n5 n6 n7 n8 n9 n10 n11 n12 n13 n14 n15 n16 n17 n18 n19
-+ n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 vdd 0 pf_frontend
++ n20 n21 n22 n23 n24 n25 n26 n27 n28 n29 n30 n31 pf_frontend
 
 * next stage of every comparator
 xlatch1 p1 n1 t1 tb1 done1 vdd 0 pf_srlatch

@@ -7,6 +7,7 @@ searches together, one request each per simulation round.
 """
 
 from dataclasses import dataclass
+import math
 import re
 
 BITS = 4
@@ -42,11 +43,8 @@ def check_decision(decision):
     return decision
 
 
-def threshold_search(code, center, span, resolution):
-    """Bisects the input between center - span and center + span to resolution."""
-    if span <= 0 or resolution <= 0:
-        raise SearchError("span and resolution must be positive")
-    low, high = center - span, center + span
+def bisect(code, low, high, resolution):
+    """Halves [low, high] to resolution; returns the bracket and which ways it moved."""
     seen_above = seen_below = False
     while high - low > resolution:
         middle = 0.5 * (low + high)
@@ -54,13 +52,46 @@ def threshold_search(code, center, span, resolution):
             high, seen_above = middle, True
         else:
             low, seen_below = middle, True
+    return low, high, seen_above, seen_below
 
-    # the bracket's own ends are tested only when bisection never went that way
-    if not seen_above and not check_decision((yield code, center + span)):
-        raise SearchError(f"threshold at code {code} is above {center + span:.6f} V")
-    if not seen_below and check_decision((yield code, center - span)):
-        raise SearchError(f"threshold at code {code} is below {center - span:.6f} V")
-    return 0.5 * (low + high)
+
+def threshold_search(code, center, span, resolution, widenings=0, side=None):
+    """Threshold at code, searched between center - span and center + span to resolution.
+
+    A threshold beyond the window is followed outward in steps that double, at most
+    widenings times, and then bisected, so that a far threshold is still measured. side
+    ("above" or "below") says that the threshold is known to lie on that side of center, so the
+    search steps outward from center at once.
+    """
+    if span <= 0 or resolution <= 0 or 2 * span <= resolution:
+        raise SearchError("span and resolution must be positive, and the window wider than resolution")
+    if side is None:
+        low, high, seen_above, seen_below = yield from bisect(code, center - span, center + span,
+                                                              resolution)
+        if seen_above and seen_below:
+            return 0.5 * (low + high)
+
+        # never crossed one way, so test the window's own end, then step outward
+        upward = not seen_above
+        inner, edge = (low, high) if upward else (high, low)
+    elif side in ("above", "below"):
+        upward = side == "above"
+        inner, edge = center, (center + span if upward else center - span)
+    else:
+        raise SearchError(f"side must be above or below, not {side!r}")
+
+    width = 2 * span
+    for _ in range(widenings + 1):
+        above = check_decision((yield code, edge))
+        if above == upward:
+            low, high = sorted((inner, edge))
+            low, high, _, _ = yield from bisect(code, low, high, resolution)
+            return 0.5 * (low + high)
+        inner = edge
+        edge = edge + width if upward else edge - width
+        width *= 2
+    direction = "above" if upward else "below"
+    raise SearchError(f"threshold at code {code} is {direction} {inner:.6f} V")
 
 
 def code_search(ideal, rising):
@@ -92,18 +123,67 @@ def nearest_code(ideal, thresholds, rising):
     return chosen, abs(step)
 
 
-def trim_slice(ideal, rising, span, near_span, resolution):
-    before = yield from threshold_search(MID_CODE, ideal, span, resolution)
-    found = yield from code_search(ideal, rising)
+def remembered(search, memo):
+    """Runs search, answering a request already decided from memo instead of simulating it again."""
+    try:
+        request = next(search)
+        while True:
+            # keyed to 1 nV, far below the 0.1 uV that the decks are given
+            key = (request[0], round(request[1], 9))
+            if key not in memo:
+                memo[key] = check_decision((yield request))
+            request = search.send(memo[key])
+    except StopIteration as stop:
+        return stop.value
+
+
+def trim_slice(ideal, rising, span, near_span, resolution, before_resolution=None, widenings=0):
+    # The searches all start at the ideal threshold, so a code's first decision there is reused.
+    memo = {}
+    before = yield from remembered(
+        threshold_search(MID_CODE, ideal, span, before_resolution or resolution, widenings), memo)
+    found = yield from remembered(code_search(ideal, rising), memo)
 
     # the last code has no next one, so its lower neighbour gives the step
     pair = (found, found + 1) if found < CODES - 1 else (found - 1, found)
-    thresholds = {}
+    sides = {}
     for code in pair:
-        thresholds[code] = yield from threshold_search(code, ideal, near_span, resolution)
+        key = (code, round(ideal, 9))
+        if key in memo:
+            sides[code] = "below" if memo[key] else "above"
+
+    thresholds = {}
+    if len(sides) == 2 and sides[pair[0]] != sides[pair[1]]:
+        for code in pair:
+            thresholds[code] = yield from remembered(
+                threshold_search(code, ideal, near_span, resolution, widenings), memo)
+    else:
+        # Out of the trim's reach: both codes lie on one side of the ideal. The code whose side
+        # is known is followed outward from the ideal, and its neighbour from there.
+        first = next(code for code in (pair[1], pair[0]) if code in sides)
+        other = pair[0] if first == pair[1] else pair[1]
+        thresholds[first] = yield from remembered(
+            threshold_search(first, ideal, near_span, resolution, widenings, sides[first]), memo)
+        other_side = "above" if (other > first) == rising else "below"
+        thresholds[other] = yield from remembered(
+            threshold_search(other, thresholds[first], near_span, resolution, widenings,
+                             other_side), memo)
+
     chosen, step = nearest_code(ideal, thresholds, rising)
     return SliceResult(ideal=ideal, before=before, code=chosen, after=thresholds[chosen],
                        step=step, found=found)
+
+
+def search_rounds(span, resolution, widenings=0):
+    """Most requests that threshold_search() can make."""
+    halvings = math.ceil(math.log2(2 * span / resolution))
+    return 2 * halvings + 2 * widenings + 1
+
+
+def slice_rounds(span, near_span, resolution, before_resolution=None, widenings=0):
+    """Most requests that trim_slice() can make."""
+    return (search_rounds(span, before_resolution or resolution, widenings) + BITS
+            + 2 * search_rounds(near_span, resolution, widenings))
 
 
 def run_lockstep(searches, simulate, max_rounds=200):
@@ -129,6 +209,8 @@ def run_lockstep(searches, simulate, max_rounds=200):
             except StopIteration as stop:
                 results[name] = stop.value
                 del pending[name]
+            except SearchError as error:
+                raise SearchError(f"{name}: {error}") from None
     return results, rounds
 
 

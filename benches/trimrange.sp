@@ -1,4 +1,5 @@
 pf_cmp trim thresholds for every code, taps 1, 16 and 31 on the loaded ladder
+.include $ROOT/netlist/pf_ballast.spice
 
 .param runit={1597/32}
 .param vtap1={vrefn+(vrefp-vrefn)*(10+runit)/(20+32*runit)}
@@ -26,12 +27,13 @@ cclkb clkb 0 5f
 vin1 in1src 0 dc {vtap1}
 vin16 in16src 0 dc {vtap16}
 vin31 in31src 0 dc {vtap31}
-rin1 in1src in1 100
-rin16 in16src in16 100
-rin31 in31src in31 100
-cin1 in1 0 5f
-cin16 in16 0 5f
-cin31 in31 0 5f
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire
+rin1 in1src in1 3100
+rin16 in16src in16 3100
+rin31 in31src in31 3100
+cin1 in1 0 2f
+cin16 in16 0 2f
+cin31 in31 0 2f
 
 * trim code through kit buffers
 vtr3 tr3src 0 dc {vdd}
@@ -45,9 +47,9 @@ xbuf0 tr0 tr0src vdd 0 sg13g2_buf_1
 xlo low vdd 0 sg13g2_tielo
 
 * slices with their group's ballast
-xcmp1 in1 tap1 clk clkb outp1 outn1 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast=16
-xcmp16 in16 tap16 clk clkb outp16 outn16 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast=16
-xcmp31 in31 tap31 clk clkb outp31 outn31 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast=16
+xcmp1 in1 tap1 clk clkb outp1 outn1 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap1}
+xcmp16 in16 tap16 clk clkb outp16 outn16 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap16}
+xcmp31 in31 tap31 clk clkb outp31 outn31 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap31}
 
 * next stage, one NOR input and 2 fF of wire on each output
 xloadp1 lp1 outp1 low vdd 0 sg13g2_nor2_1

@@ -1,33 +1,36 @@
-* pf_srlatch: mutual-exclusion filter, NOR SR latch and completion
+* pf_srlatch: mutual-exclusion filter, NAND SR latch and completion
 .subckt pf_srlatch OUTP OUTN T TB DONE VDD VSS
 
 * exclusion filter
-* Each side passes its input only when the other sits a PMOS threshold below it, so a pair
-* rising together or hanging near mid-rail gives two low outputs and the latch holds.
-XMfp SP OUTN OUTP VDD sg13_lv_pmos w=1.0u l=0.13u $ passes OUTP once OUTN is a |Vtp| below it
-XMdp SP OUTN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ clears SP while OUTN is up
-XMkp SP VDD VSS VSS sg13_lv_nmos w=0.15u l=1.0u $ weak hold-low, L 1u so XMfp wins
-XMfn SN OUTP OUTN VDD sg13_lv_pmos w=1.0u l=0.13u $ as XMfp
-XMdn SN OUTP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMdp
-XMkn SN VDD VSS VSS sg13_lv_nmos w=0.15u l=1.0u $ as XMkp
+* Each set input is an inverter whose NMOS source is the other comparator output, so it falls
+* only once OUTP and OUTN are a threshold apart. A pair rising together or hanging near
+* mid-rail leaves both high and the latch holds.
+XMfp SPB OUTP VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ min width, only restores SPB at reset and keeps OUTP's load low
+XMsp SPB OUTP OUTN VSS sg13_lv_nmos w=1.2u l=0.13u $ 182 A/m at 1.05 V ss_hot, 218 uA into 1.6 um of gate; wider gave no gain in the delay table
+XMfn SNB OUTN VDD VDD sg13_lv_pmos w=0.15u l=0.13u $ as XMfp
+XMsn SNB OUTN OUTP VSS sg13_lv_nmos w=1.2u l=0.13u $ as XMsp
 
-* NOR latch, T side
-XMt1 t1 SN VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ 2-stack pull-up, 2.4x the pull-down
-XMt2 T TB t1 VDD sg13_lv_pmos w=1.2u l=0.13u $ 2-stack pull-up
-XMt3 T SN VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ min-delay pull-down into four gate loads
-XMt4 T TB VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XMt3
+* NAND latch, T side
+XMt1 T SPB VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ set path, 96 A/m at ss_hot gives 115 uA into T's gate loads and wire
+XMt2 T TB VDD VDD sg13_lv_pmos w=0.15u l=0.26u $ hold only, 51 A/m at L 0.26u, so XMrt wins by 14x
+XMt3 T SPB t1 VSS sg13_lv_nmos w=0.3u l=0.13u $ hold-low stack, not on a timed edge
+XMt4 t1 TB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMt3
 
-* NOR latch, TB side
-XMb1 b1 SP VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ as XMt1
-XMb2 TB T b1 VDD sg13_lv_pmos w=1.2u l=0.13u $ as XMt2
-XMb3 TB SP VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XMt3
-XMb4 TB T VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ as XMt4
+* NAND latch, TB side
+XMb1 TB SNB VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ as XMt1
+XMb2 TB T VDD VDD sg13_lv_pmos w=0.15u l=0.26u $ as XMt2
+XMb3 TB SNB b1 VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMt3
+XMb4 b1 T VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMt3
 
-* completion
-XMc1 c1 SP VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ NOR, drives only the inverter
-XMc2 DONEB SN c1 VDD sg13_lv_pmos w=0.6u l=0.13u $ as XMc1
-XMc3 DONEB SP VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ NOR pull-down
-XMc4 DONEB SN VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMc3
-XMc5 DONE DONEB VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ DONE into one NAND4 input and wire
-XMc6 DONE DONEB VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as XMc5
+* direct reset
+* OUTN winning pulls T straight into OUTP, one stage instead of three through TB. Its source
+* is OUTP, so at mid-rail (gate and source together) it stays off.
+XMrt T OUTN OUTP VSS sg13_lv_nmos w=0.6u l=0.13u $ 109 uA at ss_hot against 8 uA of XMt2; 0.9u cut the fall 10 ps and cost the rise 13 ps
+XMrb TB OUTP OUTN VSS sg13_lv_nmos w=0.6u l=0.13u $ as XMrt
+
+* completion, DONE = SPB nand SNB
+XMc1 DONE SPB VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ one NAND4 input and 4 fF of wire, 2x min
+XMc2 DONE SNB VDD VDD sg13_lv_pmos w=0.3u l=0.13u $ as XMc1
+XMc3 DONE SPB c1 VSS sg13_lv_nmos w=0.15u l=0.13u $ min, clears DONE at reset, not timed
+XMc4 c1 SNB VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as XMc3
 .ends

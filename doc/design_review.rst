@@ -28,7 +28,10 @@ First review
        and the nearer is kept. The step is held at or below 5 mV at tt.
      - tests/test_trim_search.py (a comparator 0.9 step past a boundary picks the upper code),
        the trim bench's per-slice code, step and residual.
-     - DR1_STATUS
+     - The search code is met: tests/test_trim_search.py passes. The trim bench at tt (two mismatch
+       samples) prints every slice's code, step and residual, but trim_error is not met
+       (15.3 and 20.8 mV) because the 31-slice deck puts the untrimmed thresholds up to 66 mV
+       below ideal, past the trim's reach. On the pending list.
    * - DR2
      - Trim units on one node only give 5.8 mid-scale steps of reach and leave 2 to 4 mV of
        offset at mid-scale.
@@ -36,7 +39,8 @@ First review
      - Mirror array: units 1, 2, 4 and 8 on each first-stage node, bit and complement, switched
        at the grounded bottom plates, with the ballast on both nodes.
      - trimrange prints the reach up and down and every step at taps 1, 16 and 31.
-     - DR2_STATUS
+     - Met on the schematic. trimrange, smaller direction at taps 1, 16 and 31: 39.7 mV (tt),
+       41.9 mV (ss_hot), 30.8 mV (ss_cold), 43.7 mV (ff_hot).
    * - DR3
      - The step follows ID/gm, which changes two to three times along the ladder and 1.5 times
        over temperature, so one sizing misses either the reach at tap 1 or the step at tap 31.
@@ -44,7 +48,9 @@ First review
      - Ballast graded by tap group, input pair at L of 0.26 um or more and out of weak
        inversion at tap 1.
      - trimrange at taps 1, 16 and 31 at every corner, trim prints all 31 steps at tt.
-     - DR3_STATUS
+     - Reach met at every corner (DR2). The steps at tt run 5.3 to 7.2 mV on taps 1, 16 and 31,
+       above the 5 mV aimed for, since the 3.1 kohm input network (S1) was added after the
+       ballast was graded. The ballast has not been graded again.
    * - DR4
      - A late decision moves Z after the ROM has started, so codes k and k-1 OR together
        (15 and 16 give 31).
@@ -53,7 +59,7 @@ First review
        falling as the backstop and a PRE pulse after capture. An undecided comparator keeps its
        previous T.
      - encdelay releases latch 8, 16 or 24 at 1.6, 1.8 and 1.95 ns and counts union codes.
-     - DR4_STATUS
+     - Met on the schematic. encdelay at ss_hot and ss_cold: union_codes 0 and wrong_codes 0.
    * - DR5
      - The encoder delay was budgeted as two separate sums, which the self-timed evaluation
        does not follow.
@@ -61,7 +67,8 @@ First review
      - One interval, from the last SR latch output edge to the last bit of B within 10% of its
        rail, also printed from the first edge, with the Z-to-EVAL margin.
      - encdelay at ss_hot.
-     - DR5_STATUS
+     - Met on the schematic. encdelay at ss_hot: 1.054 ns from the last latch edge, 1.067 ns
+       from the first, Z-to-EVAL margin 0.186 ns. The 0.8 ns stretch row is missed.
    * - DR6
      - A reference taken at the CLK pin is 0.2 to 0.35 ns off the real sampling instant, the
        ramp's end gives an unclipped ideal code of 33 and the first register value is no
@@ -71,7 +78,9 @@ First review
        the window's edge. The ideal code is clipped, codes are aligned by one cycle and the
        first two are dropped.
      - tests/test_conversion.py.
-     - DR6_STATUS
+     - Met in code: tests/test_conversion.py passes. The sine at tt fitted 0.29 ns. A ramp moves
+       less than a quarter LSB across the window, so no delay fits it better than another, and
+       its error is taken at the window's centre (0.3 ns) instead of failing on the edge.
    * - DR7
      - All 31 first stages kick VIN and the taps at once, which bows the thresholds by 1.7 to
        3.6 LSB where the slice benches see nothing.
@@ -80,14 +89,16 @@ First review
        of the trim deck fed through 31 x 100 ohm with a 31st of the VIN wire load.
      - The whole-converter ramp at every corner, and a make target comparing the front end
        with a shared VIN against the slices.
-     - DR7_STATUS
+     - Not run: make frontend-check takes about an hour and is on the pending list. The
+       whole-converter runs showed a far larger effect, entered below as S1.
    * - DR8
      - The sampling instant follows the first stage's integration time, which varies along the
        ladder (188 ps spread costs 3 dB of SNDR).
      - risks sndr
      - Spread held to 100 ps, first-stage current within about 1.6 times along the ladder.
      - benches/aperture.sp (``make aperture``).
-     - DR8_STATUS
+     - Met on the schematic. aperture at ss_hot: 127.8, 103.3 and 86.2 ps at taps 1, 16 and 31,
+       a spread of 42.5 ps.
    * - DR9
      - The benches and faults may take over 30 minutes on 8 cores, and a whole-converter run
        10 to 21 minutes.
@@ -95,7 +106,8 @@ First review
      - Power from 32 conversions, ramp500 from 64, faults at short benches, the first
        converter run timed before its bench's minutes were set.
      - doc/cpu_time.rst.
-     - DR9_STATUS
+     - Recorded in doc/cpu_time.rst. A whole-converter run takes about 28 minutes on one core,
+       against the 15 minutes planned.
 
 Second review
 -------------
@@ -118,7 +130,8 @@ Second review
      - A mutual-exclusion filter in pf_srlatch ahead of the latch and the completion: its
        outputs stay low until the pair has split, so an undecided comparator keeps its T.
      - encdelay case on tap 16 still undecided when CLK falls, counted in union_codes.
-     - R1_STATUS
+     - Met on the schematic. The tap-16 pair still undecided when CLK falls reads 15 or 16, and
+       union_codes is 0 at ss_hot and ss_cold.
    * - R2
      - One drawn ballast group, extracted and placed at both ladder ends, misstates the
        decision time and the trim step at the other end.
@@ -142,7 +155,8 @@ Second review
      - The bubble bench holds the real pf_evaltime at every corner and counts the cases in
        which a Z moves after EVAL rises (its own row, bubble_eval_order, at 0).
      - bubble at every corner.
-     - R4_STATUS
+     - Met on the schematic. bubble holds pf_evaltime at every corner: 60 of 60 and no Z moving
+       after EVAL at tt, ss_hot, ss_cold and ff_hot, Z-to-EVAL margin 0.09 to 0.35 ns.
    * - R5
      - The model trims again at each corner, which a part with static trim cannot do.
      - risks sndr
@@ -150,3 +164,32 @@ Second review
        at ss_hot and ss_cold.
      - Not built yet: the model is not written.
      - Open, on the pending list.
+
+Found in simulation
+-------------------
+
+The first whole-converter runs found a fault that neither review had shown. It changed the
+input network of every slice, so it is kept here with the review's cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - S1
+     - The first stages' kick moves VIN through its 100 ohm source by 80 to 250 mV, while the
+       150 fF taps move less and recover through the ladder ends in about 1 ns. The converter
+       read 5 to 11 LSB low, far beyond the 1.7 to 3.6 LSB estimated for DR7.
+     - breaks function_typical, ramp_codes, trim_error
+     - Each slice reaches its tap through 3.1 kohm (31 x 100 ohm, VIN's share), and the tap
+       capacitors are cut to 45 fF, so the kick lands alike on both inputs. The slice benches
+       drive INP through the same share. doc/failures/kickback.rst lists the attempts.
+     - A four-conversion probe of DC steps at tt, then sine and ramp.
+     - Improved, not met. The sine at tt reads within 3 LSB (was 5 to 11 LSB low), the ramp within
+       2 to 3 LSB at every corner, with code 31 missing. function_typical, function_corners,
+       ramp_codes and trim_error are on the pending list.

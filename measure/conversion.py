@@ -8,6 +8,7 @@ CODES = 2 ** BITS
 DROPPED = 2
 WINDOW_NS = (0.0, 0.6)
 STEP_NS = 0.005
+UNRESOLVED_LSB = 0.25
 
 
 class RecordError(Exception):
@@ -75,7 +76,8 @@ def evaluate(time, vin, edges, codes, vrefn, window_ns=WINDOW_NS, step_ns=STEP_N
     """Worst code error at the one sampling delay that best fits the record.
 
     codes[k] is read after edges[k] and converts the sample taken at edges[k - 1]. A best
-    delay on the window's edge means the record does not fit, so it is an error.
+    delay on the window's edge means the record does not fit, so it is an error. A record whose
+    input moves less than a quarter LSB across the window is taken at the window's centre.
     """
     codes = np.asarray(codes)
     edges = np.asarray(edges)
@@ -89,19 +91,26 @@ def evaluate(time, vin, edges, codes, vrefn, window_ns=WINDOW_NS, step_ns=STEP_N
         raise RecordError("too few conversions")
 
     delays = np.arange(window_ns[0], window_ns[1] + step_ns / 2, step_ns) * 1e-9
-    costs = []
-    for delay in delays:
-        instants = sample_edges + delay
-        if instants[-1] > time[-1]:
-            raise RecordError("record ends before the last sample")
-        level = np.interp(instants, time, vin)
-        position = np.clip((level - vrefn) / LSB, 0.0, CODES)
-        # integer error first, the distance to mid-code as a tie-break
-        costs.append(np.sum(np.abs(kept - ideal_codes(level, vrefn)))
-                     + 1e-3 * np.sum(np.abs(kept + 0.5 - position)))
-    best = int(np.argmin(costs))
-    if best == 0 or best == len(delays) - 1:
-        raise RecordError(f"best sampling delay {delays[best] * 1e9:.3f} ns is on the window edge")
+    if sample_edges[-1] + delays[-1] > time[-1]:
+        raise RecordError("record ends before the last sample")
+
+    # A slow ramp moves far less than an LSB across the window, so no delay fits it better than
+    # another. Its error is taken at the window's centre instead of failing on the edge.
+    travel = np.abs(np.interp(sample_edges + delays[-1], time, vin)
+                    - np.interp(sample_edges + delays[0], time, vin))
+    if np.max(travel) < UNRESOLVED_LSB * LSB:
+        best = len(delays) // 2
+    else:
+        costs = []
+        for delay in delays:
+            level = np.interp(sample_edges + delay, time, vin)
+            position = np.clip((level - vrefn) / LSB, 0.0, CODES)
+            # integer error first, the distance to mid-code as a tie-break
+            costs.append(np.sum(np.abs(kept - ideal_codes(level, vrefn)))
+                         + 1e-3 * np.sum(np.abs(kept + 0.5 - position)))
+        best = int(np.argmin(costs))
+        if best == 0 or best == len(delays) - 1:
+            raise RecordError(f"best sampling delay {delays[best] * 1e9:.3f} ns is on the window edge")
 
     level = np.interp(sample_edges + delays[best], time, vin)
     error = np.abs(kept - ideal_codes(level, vrefn))

@@ -73,22 +73,27 @@ def check(use_correction=True):
     return clean, bubbles
 
 
+def one_zero(base, D, use_correction=True):
+    """Reads of code base with one zero anywhere below its top: (accepted, cases).
+
+    A rising input accepts only base. A falling one also accepts base - 2, the slope rule's
+    reading of a zero just below the top.
+    """
+    accepted = (base,) if D else (base, base - 2)
+    hits = 0
+    for zero in range(1, base):
+        T = thermometer(base)
+        T[zero] = 0
+        hits += encode(T, D, use_correction) in accepted
+    return hits, base - 1
+
+
 if __name__ == "__main__":
     for flag in (True, False):
         clean, bubbles = check(flag)
         print(f"correction={flag}: clean codes {clean}/64 (32 codes, both DIR), "
               f"single bubbles {bubbles}/60")
-    for base in (24, 25):
-        for D in (1, 0):
-            hits = total = 0
-            for zero in range(1, base):
-                T = thermometer(base)
-                T[zero] = 0
-                want = base if D else base - 2
-                if zero == base:
-                    continue
-                total += 1
-                got = encode(T, D)
-                hits += got in (base, base - 1, base - 2) and abs(got - (base - 1)) <= 1
-            print(f"code {base} one zero below the top, DIR={D}: "
-                  f"{hits}/{total} within one code of {base - 1}")
+        for base in (24, 25):
+            for D in (1, 0):
+                hits, total = one_zero(base, D, flag)
+                print(f"  code {base}, one zero below the top, DIR={D}: {hits}/{total}")

@@ -88,12 +88,15 @@ def cycle(T, D, split=0.45e-9, late=None, hung=None):
 
 
 def bubble_schedule():
-    """Warm-up, then for each case a clean code one below the top and the bubble itself."""
+    """Warm-up, then the 60 bubbles, one conversion each.
+
+    The cases run from top 31 down, so consecutive codes differ in two or three latches and in
+    DIR, as on a slowly moving input.
+    """
     cycles, checks = [], []
     cycles.append(cycle(thermometer(0), 1))
     cycles.append(cycle(thermometer(31), 1))
     for top, D, want in bubble_cases():
-        cycles.append(cycle(thermometer(top - 1), D))
         cycles.append(cycle(bubble(top), D))
         checks.append({"cycle": len(cycles) - 1, "want": want, "name": f"top{top}_dir{D}",
                        "low": None})
@@ -109,7 +112,7 @@ def encdelay_schedule():
         cycles.append(cycle(thermometer(prev), D))
         cycles.append(cycle(T, D, **kw))
         checks.append({"cycle": len(cycles) - 1, "name": name, "kind": kind,
-                       "want": encode(T, D), "allowed": allowed})
+                       "want": encode(T, D), "allowed": allowed, "hung": kw.get("hung")})
 
     for a, b in [(15, 16), (16, 15), (0, 31), (31, 0), (7, 8), (23, 24)]:
         add(a, thermometer(b), 1 if b > a else 0, f"{a}to{b}", "delay")

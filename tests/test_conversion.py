@@ -73,6 +73,22 @@ def test_worst_error_in_either_order():
         assert evaluate(time, vin, edges, bad, VREFN)["max_error_lsb"] == 3
 
 
+def test_ramp_reading_low_fits_inside_window():
+    time, vin, edges, codes = quantise(ramp, 0.25)
+    low = np.where(codes > 0, codes - 1, codes)
+    figures = evaluate(time, vin, edges, low, VREFN)
+    assert figures["max_error_lsb"] == 1
+    assert figures["sample_delay_ns"] == pytest.approx(0.3)
+
+
+def test_ramp_reading_high_fits_inside_window():
+    time, vin, edges, codes = quantise(ramp, 0.25)
+    high = np.where(codes < 31, codes + 1, codes)
+    figures = evaluate(time, vin, edges, high, VREFN)
+    assert figures["max_error_lsb"] == 1
+    assert figures["sample_delay_ns"] == pytest.approx(0.3)
+
+
 def test_delay_beyond_window_fails():
     time, vin, edges, codes = quantise(sine, 0.9)
     with pytest.raises(RecordError):

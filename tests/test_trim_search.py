@@ -69,6 +69,76 @@ def test_untrimmed_plus_15_9_mv_ends_within_half_step():
     assert result.step == pytest.approx(step * MV, abs=0.1 * MV)
 
 
+@pytest.mark.parametrize("offset_mv", [170.0, -170.0])
+def test_far_threshold_is_followed_outward(offset_mv):
+    comparator = Comparator(offset_mv=offset_mv, step_mv=4.0)
+    search = ts.threshold_search(ts.MID_CODE, IDEAL, 10 * MV, 0.05 * MV, widenings=4)
+    results, rounds = ts.run_lockstep({"a": search}, lambda requests: {
+        name: comparator.decide(*request) for name, request in requests.items()})
+    assert results["a"] == pytest.approx(IDEAL + offset_mv * MV, abs=0.05 * MV)
+    assert rounds <= ts.search_rounds(10 * MV, 0.05 * MV, widenings=4)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+@pytest.mark.parametrize("offset_mv, end_code", [(170.0, 0), (-170.0, 15)])
+def test_far_slice_prints_its_residual_at_the_end_code(rising, offset_mv, end_code):
+    # every code sits on one side of the ideal, so the search keeps the end code and its error
+    comparator = Comparator(offset_mv=offset_mv if rising else -offset_mv, step_mv=4.0,
+                            rising=rising)
+    search = ts.trim_slice(IDEAL, rising, 32 * MV, 8 * MV, 0.05 * MV, widenings=4)
+    results, rounds = ts.run_lockstep({"s": search}, lambda requests: {
+        name: comparator.decide(*request) for name, request in requests.items()})
+    result = results["s"]
+    code = end_code
+    assert result.code == code
+    assert result.residual == pytest.approx(comparator.threshold(code) - IDEAL, abs=0.05 * MV)
+    assert result.step == pytest.approx(4.0 * MV, abs=0.1 * MV)
+    assert result.error_before == pytest.approx(170.0 * MV, abs=0.125 * MV)
+    # 26 to measure it untrimmed, 3 code decisions, 17 to follow one end code out and 9 for its
+    # neighbour from there
+    assert rounds <= 26 + 3 + 17 + 9
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_threshold_between_the_two_lowest_codes(rising):
+    # code 0 sits 1.0 mV from the ideal and code 1 3.0 mV from it on the other side
+    comparator = Comparator(offset_mv=31.0 if rising else -31.0, step_mv=4.0, rising=rising)
+    result = run(comparator, rising)
+    assert (result.found, result.code) == (0, 0)
+    assert result.residual == pytest.approx(-1.0 * MV if rising else 1.0 * MV, abs=0.05 * MV)
+
+
+def test_threshold_beyond_every_widening_raises():
+    comparator = Comparator(offset_mv=400.0, step_mv=4.0)
+    search = ts.threshold_search(ts.MID_CODE, IDEAL, 10 * MV, 0.05 * MV, widenings=4)
+    with pytest.raises(ts.SearchError, match="above"):
+        ts.run_lockstep({"a": search}, lambda requests: {
+            name: comparator.decide(*request) for name, request in requests.items()})
+
+
+def test_search_error_names_the_slice():
+    searches = {"slice7": ts.threshold_search(ts.MID_CODE, IDEAL, 10 * MV, 0.05 * MV)}
+    with pytest.raises(ts.SearchError, match="slice7"):
+        ts.run_lockstep(searches, lambda requests: {name: False for name in requests})
+
+
+def test_no_request_is_simulated_twice():
+    comparator = Comparator(offset_mv=3.0, step_mv=4.2)
+    asked = []
+
+    def simulate(requests):
+        asked.extend((code, round(vin, 9)) for code, vin in requests.values())
+        return {name: comparator.decide(*request) for name, request in requests.items()}
+
+    search = ts.trim_slice(IDEAL, True, 64 * MV, 16 * MV, 0.05 * MV)
+    results, rounds = ts.run_lockstep({"s": search}, simulate)
+    assert len(asked) == len(set(asked)) == rounds
+    # at most 12 halvings before trim, 3 new code decisions and 9 halvings for each of two
+    # codes; code 8 is one of the two here, so its points near the ideal are reused as well
+    assert rounds <= 12 + 3 + 2 * 9
+    assert abs(results["s"].residual) <= 2.1 * MV + 0.05 * MV
+
+
 def test_threshold_search_lands_within_resolution():
     comparator = Comparator(offset_mv=-7.31, step_mv=4.0)
     search = ts.threshold_search(ts.MID_CODE, IDEAL, 32 * MV, 0.05 * MV)

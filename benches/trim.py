@@ -1,0 +1,276 @@
+#!/usr/bin/env python3
+"""Trim search of all 31 comparator slices on the loaded ladder, in one ngspice process."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE))
+sys.path.insert(0, str(HERE.parent / "netlist"))
+
+import gen_levels  # noqa: E402
+import trim_search as ts  # noqa: E402
+
+SLICES = gen_levels.SLICES
+MV = 1e-3
+
+# search windows and counts
+SPAN = 32 * MV
+NEAR_SPAN = 8 * MV
+RESOLUTION = 0.05 * MV
+BEFORE_RESOLUTION = 0.125 * MV
+
+# A threshold outside its window is followed outward this many times (to 248 mV from the ideal
+# for a near window), so that a slice beyond the trim's reach still prints its error. The near
+# window is a quarter of the first one, so code 8 reuses the points of the untrimmed search.
+WIDENINGS = 4
+MAX_ROUNDS = ts.slice_rounds(SPAN, NEAR_SPAN, RESOLUTION, BEFORE_RESOLUTION, WIDENINGS)
+
+# one evaluation per transient: CLK rises at 0.1 ns and stays high for the rest of the half period
+CLOCK_RISE = 0.1e-9
+STOP = 1.6e-9
+STEP = 20e-12
+
+# A slice still metastable at the stop is run again with a later stop; one still undecided
+# after the last fails the bench.
+LATE_STOPS = (3.2e-9, 6.4e-9)
+
+SOURCE_OHMS = SLICES * 100
+REFERENCE_OHMS = 10
+
+# clock spine wire of each line, and the register clock load
+SPINE_WIRE_FF = 500
+REGISTER_CLOCK_FF = 30
+
+# Singular-matrix warnings during gmin stepping are recovered by ngspice and are not failures.
+ERROR_LINE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)",
+                        re.IGNORECASE)
+
+
+def ideal_threshold(tap, vrefn, vrefp):
+    return vrefn + tap * (vrefp - vrefn) / (SLICES + 1)
+
+
+def trim_level(code, bit, vdd):
+    return vdd if (code >> bit) & 1 else 0.0
+
+
+def deck(header, netlist, vdd, vrefn, vrefp):
+    wire_ff = gen_levels.VIN_WIRE_FF / SLICES
+    taps = " ".join(f"tap{k}" for k in range(1, SLICES + 1))
+    lines = [
+        "pemroflash trim search, ladder and 31 comparator slices",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vdd vdd 0 {vdd}",
+        "",
+        "* references",
+        f"vrefp refpsrc 0 {vrefp}",
+        f"vrefn refnsrc 0 {vrefn}",
+        f"rrefp refpsrc refp {REFERENCE_OHMS}",
+        f"rrefn refnsrc refn {REFERENCE_OHMS}",
+        f"xladder refp refn {taps} 0 pf_ladder",
+        "",
+        "* clocks, through the clock generator as in the converter",
+        f"vclock clkin 0 pulse(0 {vdd} {CLOCK_RISE} 50p 50p 10n 20n)",
+        "xclkbuf clk clkin vdd 0 sg13g2_buf_4",
+        "xclock clk clkc clkcb ck vdd 0 pf_clkgen",
+        f"cspinec clkc 0 {SPINE_WIRE_FF}f",
+        f"cspinecb clkcb 0 {SPINE_WIRE_FF}f",
+        f"cck ck 0 {REGISTER_CLOCK_FF}f",
+        "",
+    ]
+    for k in range(1, SLICES + 1):
+        ideal = ideal_threshold(k, vrefn, vrefp)
+        lines += [f"* slice {k}",
+                  f"vin{k} insrc{k} 0 dc {ideal:.6f}",
+                  f"rin{k} insrc{k} in{k} {SOURCE_OHMS}",
+                  f"cin{k} in{k} 0 {wire_ff:.4f}f"]
+        for bit in range(ts.BITS):
+            lines.append(f"vtr{k}_{bit} tr{k}_{bit} 0 dc {trim_level(ts.MID_CODE, bit, vdd)}")
+        trims = " ".join(f"tr{k}_{bit}" for bit in reversed(range(ts.BITS)))
+        lines += [f"xcmp{k} in{k} tap{k} clkc clkcb op{k} on{k} {trims} vdd 0 pf_cmp "
+                  f"ballast={gen_levels.ballast(k)}",
+                  f"xlatch{k} op{k} on{k} t{k} tb{k} done{k} vdd 0 pf_srlatch",
+                  ""]
+    lines += [".options method=gear reltol=1e-4 klu noinit", ".end", ""]
+    return "\n".join(lines)
+
+
+def nets():
+    return [f"{side}{k}" for k in range(1, SLICES + 1) for side in ("op", "on")]
+
+
+def round_commands(requests, vdd, stop=STOP):
+    """ngspice commands for one round: inputs and trim codes, one transient, final output levels."""
+    commands = []
+    for name, (code, vin) in sorted(requests.items()):
+        commands.append(f"alter vin{name} dc = {vin:.7f}")
+        for bit in range(ts.BITS):
+            commands.append(f"alter vtr{name}_{bit} dc = {trim_level(code, bit, vdd)}")
+    commands += [f"tran {STEP:g} {stop:g}",
+                 "let last = length(time) - 1"]
+    commands += [f"print v({net})[last]" for net in nets()]
+    commands.append("destroy all")
+    return commands
+
+
+def check_errors(text):
+    for line in text.splitlines():
+        if ERROR_LINE.match(line):
+            raise ts.SearchError(f"ngspice: {line.strip()}")
+
+
+def read_decisions(text, slices, vdd, undecided=None):
+    """Decision of every slice from one round's ngspice output.
+
+    A slice whose outputs have not split raises, or is added to undecided when that list is given.
+    """
+    check_errors(text)
+    levels = ts.read_levels(text, [f"{side}{k}" for k in slices for side in ("op", "on")])
+    decisions = {}
+    for k in slices:
+        try:
+            decisions[k] = ts.decision(levels[f"op{k}"], levels[f"on{k}"], vdd)
+        except ts.SearchError as error:
+            if undecided is None:
+                raise ts.SearchError(f"slice {k}: {error}") from None
+            undecided.append(k)
+    return decisions
+
+
+def decide_round(run, requests, vdd):
+    """Decisions for one round; metastable slices are run again at the later stops."""
+    decisions, pending = {}, sorted(requests)
+    for stop in (STOP,) + LATE_STOPS[:-1]:
+        undecided = []
+        decisions.update(read_decisions(run(round_commands(requests, vdd, stop)), pending, vdd,
+                                        undecided))
+        pending = undecided
+        if not pending:
+            return decisions
+
+    # a slice still undecided at the last stop raises
+    decisions.update(read_decisions(run(round_commands(requests, vdd, LATE_STOPS[-1])), pending, vdd))
+    return decisions
+
+
+def figures(results):
+    """Printed figures from the slice results, in mV."""
+    if not results:
+        raise ts.SearchError("no slice results")
+    values = {}
+    for k in sorted(results):
+        result = results[k]
+        values[f"slice{k}_code"] = result.code
+        values[f"slice{k}_step_mv"] = result.step / MV
+        values[f"slice{k}_residual_mv"] = result.residual / MV
+        values[f"slice{k}_before_mv"] = (result.before - result.ideal) / MV
+    after_slice, after = ts.worst({k: r.residual for k, r in results.items()})
+    before_slice, before = ts.worst({k: r.before - r.ideal for k, r in results.items()})
+    steps = [r.step for r in results.values()]
+    values["step_min_mv"] = min(steps) / MV
+    values["step_max_mv"] = max(steps) / MV
+    values["worst_after_slice"] = after_slice
+    values["worst_before_slice"] = before_slice
+    values["error_after_mv"] = abs(after) / MV
+    values["error_before_mv"] = abs(before) / MV
+    return values
+
+
+def format_value(value):
+    return str(value) if isinstance(value, int) else f"{value:.4f}"
+
+
+class Ngspice:
+    """One interactive ngspice process. Each batch of commands ends at an echoed marker."""
+
+    def __init__(self, deck_path, log_path, program=("ngspice", "-p")):
+        self.log = open(log_path, "w")
+        self.process = subprocess.Popen([*program, str(deck_path)], stdin=subprocess.PIPE,
+                                        stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                                        text=True, bufsize=1)
+        self.batches = 0
+
+    def run(self, commands):
+        self.batches += 1
+        started = time.time()
+        marker = f"@@end of batch {self.batches}"
+        self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+        self.process.stdin.flush()
+        lines = []
+        while True:
+            line = self.process.stdout.readline()
+            if not line:
+                self.log.write("".join(lines))
+                raise ts.SearchError(f"ngspice ended during batch {self.batches}")
+            if line.strip() == marker:
+                break
+            lines.append(line)
+        text = "".join(lines)
+        self.log.write(text)
+        self.log.write(f"@@ batch {self.batches}: {time.time() - started:.1f} s\n")
+        self.log.flush()
+        return text
+
+    def close(self):
+        try:
+            self.process.stdin.write("quit\n")
+            self.process.stdin.flush()
+            self.process.stdin.close()
+        except OSError:
+            pass
+        code = self.process.wait()
+        self.log.close()
+        return code
+
+
+def main():
+    env = os.environ
+    workdir = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    vrefn = float(env["SIGNOFF_VREFN"])
+    vrefp = float(env["SIGNOFF_VREFP"])
+
+    deck_path = workdir / "trim.sp"
+    deck_path.write_text(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vrefn, vrefp))
+
+    slices = list(range(1, SLICES + 1))
+    ideals = {k: ideal_threshold(k, vrefn, vrefp) for k in slices}
+    searches = {k: ts.trim_slice(ideals[k], True, SPAN, NEAR_SPAN, RESOLUTION, BEFORE_RESOLUTION,
+                                WIDENINGS)
+                for k in slices}
+
+    started = time.time()
+    spice = Ngspice(deck_path, workdir / "ngspice.log")
+    try:
+        check_errors(spice.run(["save " + " ".join(f"v({net})" for net in nets())]))
+
+        def simulate(requests):
+            return decide_round(spice.run, requests, vdd)
+
+        results, rounds = ts.run_lockstep(searches, simulate, max_rounds=MAX_ROUNDS)
+    except ts.SearchError as error:
+        print(f"trim search failed: {error}", file=sys.stderr)
+        spice.close()
+        return 1
+    if spice.close() != 0:
+        print("ngspice did not exit cleanly", file=sys.stderr)
+        return 1
+    children = os.times()
+
+    for name, value in figures(results).items():
+        print(f"{name} = {format_value(value)}")
+    print(f"rounds = {rounds}")
+    print(f"ngspice_cpu_s = {children.children_user + children.children_system:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

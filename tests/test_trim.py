@@ -1,0 +1,154 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "netlist"))
+
+import gen_levels  # noqa: E402
+import trim  # noqa: E402
+import trim_search as ts  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+MV = 1e-3
+VDD = 1.2
+
+
+def result(tap, before_mv, after_mv, code=8, step_mv=4.0):
+    ideal = trim.ideal_threshold(tap, 0.65, 1.05)
+    return ts.SliceResult(ideal=ideal, before=ideal + before_mv * MV, code=code,
+                          after=ideal + after_mv * MV, step=step_mv * MV, found=code)
+
+
+# deck and commands
+
+def test_ideal_thresholds_are_taps_of_12_5_mv():
+    assert trim.ideal_threshold(1, 0.65, 1.05) == pytest.approx(0.6625)
+    assert trim.ideal_threshold(16, 0.65, 1.05) == pytest.approx(0.85)
+    assert trim.ideal_threshold(31, 0.65, 1.05) == pytest.approx(1.0375)
+
+
+def test_deck_gives_every_slice_its_own_source_and_ballast():
+    text = trim.deck("/h/header.spice", "/h/cells.spice", VDD, 0.65, 1.05)
+    assert text.splitlines()[0].startswith("pemroflash trim search")
+    assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
+    for k in (1, 16, 31):
+        assert f"rin{k} insrc{k} in{k} 3100" in text
+        assert f"cin{k} in{k} 0 {64 / 31:.4f}f" in text
+        assert f"tr{k}_3 tr{k}_2 tr{k}_1 tr{k}_0 vdd 0 pf_cmp ballast={gen_levels.ballast(k)}" in text
+    assert text.count(" pf_cmp ") == 31
+    assert text.count(" pf_srlatch") == 31
+    assert "xclock clk clkc clkcb ck vdd 0 pf_clkgen" in text
+    assert "xcmp1 in1 tap1 clkc clkcb op1 on1 " in text
+
+
+def test_rounds_are_bounded_by_the_worst_search():
+    assert trim.MAX_ROUNDS == ts.slice_rounds(trim.SPAN, trim.NEAR_SPAN, trim.RESOLUTION,
+                                              trim.BEFORE_RESOLUTION, trim.WIDENINGS)
+    assert 31 <= trim.MAX_ROUNDS <= 100
+
+
+def test_round_sets_trim_bits_msb_first():
+    commands = trim.round_commands({5: (0b1010, 0.7125)}, VDD)
+    assert "alter vin5 dc = 0.7125000" in commands
+    assert "alter vtr5_3 dc = 1.2" in commands
+    assert "alter vtr5_2 dc = 0.0" in commands
+    assert "alter vtr5_1 dc = 1.2" in commands
+    assert "alter vtr5_0 dc = 0.0" in commands
+    assert commands.index("destroy all") > commands.index("print v(on31)[last]")
+
+
+# reading a round
+
+def test_reads_decisions_of_a_round():
+    text = (CASES / "trim_round_good.txt").read_text()
+    assert trim.read_decisions(text, [1, 2], VDD) == {1: True, 2: False}
+    assert trim.read_decisions(text, [2, 1], VDD) == {1: True, 2: False}
+
+
+@pytest.mark.parametrize("case", ["trim_round_aborted.txt", "trim_round_undecided.txt",
+                                  "trim_round_truncated.txt", "trim_levels_garbled.txt",
+                                  "trim_levels_missing.txt"])
+def test_failed_or_garbled_round_raises(case):
+    with pytest.raises(ts.SearchError):
+        trim.read_decisions((CASES / case).read_text(), [1, 2], VDD)
+
+
+def test_empty_output_raises():
+    with pytest.raises(ts.SearchError):
+        trim.read_decisions("", [1], VDD)
+
+
+def test_simulator_that_ends_raises(tmp_path):
+    spice = trim.Ngspice(tmp_path / "none.sp", tmp_path / "log.txt", program=("true",))
+    with pytest.raises(ts.SearchError):
+        spice.run(["tran 20p 1.6n"])
+    spice.close()
+
+
+# figures
+
+def test_figures_known_answer():
+    values = trim.figures({1: result(1, before_mv=8.0, after_mv=0.1, code=6, step_mv=4.2),
+                           2: result(2, before_mv=-3.0, after_mv=-1.5, code=9, step_mv=3.6)})
+    assert values["slice1_code"] == 6
+    assert values["slice1_step_mv"] == pytest.approx(4.2)
+    assert values["slice1_residual_mv"] == pytest.approx(0.1)
+    assert values["slice2_residual_mv"] == pytest.approx(-1.5)
+    assert values["slice2_before_mv"] == pytest.approx(-3.0)
+    assert values["error_after_mv"] == pytest.approx(1.5)
+    assert values["error_before_mv"] == pytest.approx(8.0)
+    assert values["step_min_mv"] == pytest.approx(3.6)
+    assert values["step_max_mv"] == pytest.approx(4.2)
+
+
+def test_figures_pick_the_worst_in_both_orders():
+    low, high = result(3, before_mv=-9.0, after_mv=2.0), result(5, before_mv=6.0, after_mv=-2.5)
+    for ordered in ({3: low, 5: high}, {5: high, 3: low}):
+        values = trim.figures(ordered)
+        assert values["error_after_mv"] == pytest.approx(2.5)
+        assert values["worst_after_slice"] == 5
+        assert values["error_before_mv"] == pytest.approx(9.0)
+        assert values["worst_before_slice"] == 3
+
+
+def test_figures_of_nothing_raise():
+    with pytest.raises(ts.SearchError):
+        trim.figures({})
+
+
+# metastable slices
+
+def test_undecided_slice_is_collected_when_asked():
+    undecided = []
+    text = (CASES / "trim_round_undecided.txt").read_text()
+    assert trim.read_decisions(text, [1, 2], VDD, undecided) == {1: True}
+    assert undecided == [2]
+
+
+def test_metastable_slice_is_run_again_at_a_later_stop():
+    good = (CASES / "trim_round_good.txt").read_text()
+    undecided = (CASES / "trim_round_undecided.txt").read_text()
+    stops = []
+
+    def run(commands):
+        stops.append(next(c for c in commands if c.startswith("tran ")))
+        return undecided if len(stops) == 1 else good
+
+    assert trim.decide_round(run, {1: (8, 0.6625), 2: (8, 0.675)}, VDD) == {1: True, 2: False}
+    assert stops == [f"tran {trim.STEP:g} {trim.STOP:g}", f"tran {trim.STEP:g} {trim.LATE_STOPS[0]:g}"]
+
+
+def test_slice_undecided_at_every_stop_raises():
+    undecided = (CASES / "trim_round_undecided.txt").read_text()
+    calls = []
+
+    def run(commands):
+        calls.append(commands)
+        return undecided
+
+    with pytest.raises(ts.SearchError, match="slice 2"):
+        trim.decide_round(run, {1: (8, 0.6625), 2: (8, 0.675)}, VDD)
+    assert len(calls) == 1 + len(trim.LATE_STOPS)

@@ -28,7 +28,7 @@ VREFN ┴────────────┴──── ... ───┴ VR
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) |
-| VIN | input | 0.65 to 1.05 V |
+| VIN | input | 0.65 to 1.05 V, from a 100 ohm source (each slice's reference network is matched to it) |
 | VREFP, VREFN | input | ladder references, 1.05 V and 0.65 V |
 | CLK | input | 250 MHz, 50% duty |
 | DIR | input | slope direction, 1 for a rising input |
@@ -38,7 +38,31 @@ VREFN ┴────────────┴──── ... ───┴ VR
 
 ## Results
 
-RESULTS_TABLE
+Every figure is from the schematic, simulated with `signoff sim` of the named bench at the named
+corner. Rows not yet met are on the pending list, signoff/pending, with their figures.
+
+| Row | Limit | Figure | Bench and corner | Status |
+|---|---|---|---|---|
+| bubble_correction | 60 of 60 | 60 at every corner | bubble, tt, ss_hot, ss_cold, ff_hot | met |
+| bubble_eval_order (own) | 0 | 0 at every corner | bubble, all four | met |
+| encoder_delay | 1.2 ns | 1.054 ns | encdelay, ss_hot | met |
+| late_decision_union (own) | 0 | 0 | encdelay, ss_hot | met |
+| comparator_decision | 1.2 ns | 0.61 ns, 0.55 ns | cmpdec, ss_hot, ss_cold | met |
+| trim_range | 20 mV | 30.8 to 43.7 mV | trimrange, all four | met |
+| power | 4 mW | 3.05 mW | power, tt | met |
+| function_typical | 1 LSB | 3 LSB | sine, tt | not met |
+| function_corners | 1 LSB | 2 to 3 LSB | ramp, all four | not met |
+| ramp_codes | 32 | 30 to 31 | ramp, all four | not met |
+| trim_error | 3.75 mV | 15.3, 20.8 mV (2 of 10 samples) | trim, tt | not met |
+| trim_error_before (stretch) | none | 61.6, 66.1 mV | trim, tt | printed |
+| encoder_delay_fast (stretch) | 0.8 ns | 1.054 ns | encdelay, ss_hot | not met |
+| ramp_500 (stretch) | 32 | not run yet | ramp500, ss_hot, ss_cold | |
+| sndr, model_agreement | 28 dB, 0.15 LSB | no model yet | | not built |
+| tracker rows | | no tracker yet | | not built |
+
+The converter's codes still move with the comparators' kick on VIN and the ladder, which is the
+main open item (doc/failures/kickback.rst). The comparator slice is not drawn yet, so no figure
+comes from an extracted layout.
 
 ## Commands
 
@@ -46,7 +70,7 @@ RESULTS_TABLE
 27 C) on transistors, prints the codes against the sampled input and writes
 build/conversion_tt.png.
 
-`make test` runs the tests of the measurement code and of the trim search. CI (.ci/run) calls it,
+`make test` runs the tests of the measurement code, the trim search and the encoder logic. CI (.ci/run) calls it,
 then signs off.
 
 Sign-off needs `signoff`, which is installed on the build machine. `signoff run
@@ -55,7 +79,8 @@ of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 list, signoff/pending, which CI prints.
 
 Other targets: `make sizing` sweeps the gm/ID and delay tables, `make aperture` runs the aperture
-bench at both slow corners, `make netlists` types out the generated netlists and decks.
+bench at both slow corners, `make clkgen` the clock spine's skew and power at tt,
+`make frontend-check` the front end against the slice benches, `make netlists` types out the generated netlists and decks.
 
 ## Layout of the repository
 
@@ -68,4 +93,4 @@ bench at both slow corners, `make netlists` types out the generated netlists and
 | sizing/ | gm/ID and delay tables and the script that sweeps them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, cases and planted faults |
-| doc/ | design review table, design notes |
+| doc/ | design review table, block notes, run times, and design failures with their fixes (doc/failures/) |
