@@ -80,5 +80,9 @@ Block benches
      - 68 s
      - a make target, not in CI
 
+The whole ``signoff run`` of CI, with its planted fault, took 47.7 minutes on 8 cores and 237
+minutes of CPU, against the 30 minutes aimed for. The sine started about 20 minutes into the run
+and took about 25 more, the longest single simulation.
+
 A trim sample is over the 7 minutes planned for it, because a slice whose threshold lies outside
 the search window is followed outward before the bisection. Not measured: encdelay and ramp500.

@@ -28,10 +28,10 @@ First review
        and the nearer is kept. The step is held at or below 5 mV at tt.
      - tests/test_trim_search.py (a comparator 0.9 step past a boundary picks the upper code),
        the trim bench's per-slice code, step and residual.
-     - The search code is met: tests/test_trim_search.py passes. The trim bench at tt (two mismatch
-       samples) prints every slice's code, step and residual, but trim_error is not met
-       (15.3 and 20.8 mV) because the 31-slice deck puts the untrimmed thresholds up to 66 mV
-       below ideal, past the trim's reach. On the pending list.
+     - The search code is met: tests/test_trim_search.py passes. The trim bench at tt prints every
+       slice's code, step and residual, but trim_error is not met (8.5 to 48.0 mV over ten
+       samples in CI) because the 31-slice deck puts the untrimmed thresholds up to 94 mV from
+       ideal, past the trim's reach. On the pending list.
    * - DR2
      - Trim units on one node only give 5.8 mid-scale steps of reach and leave 2 to 4 mV of
        offset at mid-scale.

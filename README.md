@@ -39,7 +39,7 @@ VREFN ┴────────────┴──── ... ───┴ VR
 ## Results
 
 Every figure is from the schematic, simulated with `signoff sim` of the named bench at the named
-corner. Rows not yet met are on the pending list, signoff/pending, with their figures.
+corner, and each was printed again by the whole `signoff run` of CI (SIGNOFF OPEN). Rows not yet met are on the pending list, signoff/pending, with their figures.
 
 | Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
@@ -53,10 +53,10 @@ corner. Rows not yet met are on the pending list, signoff/pending, with their fi
 | function_typical | 1 LSB | 3 LSB | sine, tt | not met |
 | function_corners | 1 LSB | 2 to 3 LSB | ramp, all four | not met |
 | ramp_codes | 32 | 30 to 31 | ramp, all four | not met |
-| trim_error | 3.75 mV | 15.3, 20.8 mV (2 of 10 samples) | trim, tt | not met |
-| trim_error_before (stretch) | none | 61.6, 66.1 mV | trim, tt | printed |
+| trim_error | 3.75 mV | 8.5 to 48.0 mV (10 samples) | trim, tt | not met |
+| trim_error_before (stretch) | none | 54.7 to 94.2 mV (10 samples) | trim, tt | printed |
 | encoder_delay_fast (stretch) | 0.8 ns | 1.054 ns | encdelay, ss_hot | not met |
-| ramp_500 (stretch) | 32 | not run yet | ramp500, ss_hot, ss_cold | |
+| ramp_500 (stretch) | 32 | 7 | ramp500, ss_hot, ss_cold | not met |
 | sndr, model_agreement | 28 dB, 0.15 LSB | no model yet | | not built |
 | tracker rows | | no tracker yet | | not built |
 
