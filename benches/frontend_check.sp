@@ -2,8 +2,7 @@ pemroflash front end with a shared VIN, thresholds of all 31 comparators
 .include $ROOT/netlist/pf_frontend.spice
 
 .param period=4n
-.param cycles=410
-.param slope={0.41/(cycles*period)}
+.param cycles=440
 
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -16,8 +15,8 @@ rrefn refn vrefn 10
 vsupply supply 0 {vdd}
 vnominal nominal 0 {vrefn}
 
-* 1 mV a conversion, through the converter's 100 ohm source
-vsig sig 0 pwl(0 0.64 1n 0.64 {1n+cycles*period} 1.05)
+* 1 mV a conversion, through the converter's 100 ohm source, on past the top tap
+vsig sig 0 pwl(0 0.64 1n 0.64 {1n+cycles*period} 1.08)
 rvin sig vin 100
 
 vclock clkin 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
@@ -71,8 +70,8 @@ xlatch29 p29 n29 t29 tb29 done29 vdd 0 pf_srlatch
 xlatch30 p30 n30 t30 tb30 done30 vdd 0 pf_srlatch
 xlatch31 p31 n31 t31 tb31 done31 vdd 0 pf_srlatch
 
-.options method=gear reltol=1e-4
-.tran 10p {1n+cycles*period}
+.options method=gear reltol=1e-3 klu
+.tran 100p {1n+cycles*period}
 
 * Each threshold is the source voltage at the first conversion whose latch output rises, less
 * half a conversion's step. The sampling delay is left out, which the 1 mV step makes small.
@@ -89,12 +88,13 @@ while k <= 31
   let edge = floor((rise_at - 1n)/4n)*4n + 1n
   meas tran source find v(sig) at=$&edge
   let offset = (source - 0.0005 - (v(nominal)[0] + k*0.0125))*1e3
-  echo "offset$&k""_mv = $&offset"
+  echo "offset_mv_$&k = $&offset"
   if abs(offset) > worst
     let worst = abs(offset)
   end
   let k = k + 1
 end
 echo "worst_offset_mv = $&worst"
+quit
 .endc
 .end

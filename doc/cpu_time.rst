@@ -79,6 +79,10 @@ Block benches
      - tt
      - 68 s
      - a make target, not in CI
+   * - frontend_check, 440 cycles
+     - tt
+     - 26 min
+     - a make target, not in CI, run alone
 
 The whole ``signoff run`` of CI, with its planted fault, took 47.7 minutes on 8 cores and 237
 minutes of CPU, against the 30 minutes aimed for. The sine started about 20 minutes into the run

@@ -89,8 +89,10 @@ First review
        of the trim deck fed through 31 x 100 ohm with a 31st of the VIN wire load.
      - The whole-converter ramp at every corner, and a make target comparing the front end
        with a shared VIN against the slices.
-     - Not run: make frontend-check takes about an hour and is on the pending list. The
-       whole-converter runs showed a far larger effect, entered below as S1.
+     - Not met. make frontend-check at tt (1 mV a conversion, mid-scale trim, after the S1
+       fix) puts the thresholds +9 mV at tap 1, -11 mV at tap 11, 0 at tap 21 and +38 mV at
+       tap 31 from ideal, where trimrange gives +3.3, +1.1 and +4.6 mV at taps 1, 16 and 31.
+       See S1.
    * - DR8
      - The sampling instant follows the first stage's integration time, which varies along the
        ladder (188 ps spread costs 3 dB of SNDR).

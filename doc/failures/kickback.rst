@@ -71,5 +71,12 @@ tap capacitors are cut from 150 fF to 45 fF, so that the ladder as a whole takes
 does. The slice benches (cmpdec, trimrange, aperture, trim) now drive INP through that same share,
 31 x 100 ohm with a 31st of the VIN wire. A fixed share of the source is a condition of use:
 the converter expects VIN through 100 ohm, and a much stiffer or softer source moves every
-threshold. The codes still depend a little on the code before them, because the kick on VIN
-depends on how many comparators sit above it.
+threshold.
+
+The fix is partial. The kick on VIN depends on how many comparators have VIN above their tap,
+while each slice's reference network is matched to one fixed share. The front end with a shared
+VIN (``make frontend-check`` at tt, VIN rising 1 mV a conversion, mid-scale trim) puts the
+thresholds +9 mV from ideal at tap 1, -11 mV at tap 11, 0 at tap 21 and +38 mV at tap 31, so
+the top codes come late and code 31 is missing from the ramp. The sine at tt reads within 3 LSB.
+A kick that does not depend on the code (a preamplifier, or a sampled input) would change the
+architecture, and is left for its own review.

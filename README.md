@@ -61,7 +61,8 @@ corner, and each was printed again by the whole `signoff run` of CI (SIGNOFF OPE
 | tracker rows | | no tracker yet | | not built |
 
 The converter's codes still move with the comparators' kick on VIN and the ladder, which is the
-main open item (doc/failures/kickback.rst). The comparator slice is not drawn yet, so no figure
+main open item (doc/failures/kickback.rst). With a shared VIN (`make frontend-check`, tt, mid-scale
+trim) the thresholds lie from 11 mV below to 38 mV above ideal, worst at the top of the ladder. The comparator slice is not drawn yet, so no figure
 comes from an extracted layout.
 
 ## Commands
