@@ -54,11 +54,16 @@ def crossings(t, v, level, start, stop, direction=0):
     return out
 
 
-def code_at(w, time, vdd):
+def level_at(w, name, time, vdd):
+    """Logic level of one vector at a time inside the record."""
     if time > w["time"][-1]:
         raise SystemExit(f"no data at {time * 1e9:.3f} ns")
     i = np.searchsorted(w["time"], time)
-    return sum((1 << b) for b in range(5) if w[f"d{b}"][i] > vdd / 2)
+    return int(w[name][i] > vdd / 2)
+
+
+def code_at(w, time, vdd):
+    return sum(level_at(w, f"d{b}", time, vdd) << b for b in range(5))
 
 
 def cycle_start(c):
@@ -144,17 +149,22 @@ def evaluate(w, vdd, cycles, checks):
     return figures, lines
 
 
-def main():
+def post(record, schedule, evaluate, formats):
+    """Reads SIGNOFF_DIR/record, evaluates the schedule's cases and prints lines and figures."""
     vdd = float(os.environ["SIGNOFF_VDD"])
-    w = load(os.path.join(os.environ["SIGNOFF_DIR"], "bubble.dat"))
-    cycles, checks = gen.bubble_schedule()
+    w = load(os.path.join(os.environ["SIGNOFF_DIR"], record))
+    cycles, checks = schedule()
     figures, lines = evaluate(w, vdd, cycles, checks)
     for line in lines:
         print(line)
-    print(f"correct_cases = {figures['correct_cases']}")
-    print(f"z_moves_after_eval = {figures['z_moves_after_eval']}")
-    print(f"z_eval_margin_ns = {figures['z_eval_margin_ns']:.4f}")
-    print(f"pre_eval_gap_ns = {figures['pre_eval_gap_ns']:.4f}")
+    for name, form in formats.items():
+        print(f"{name} = {figures[name]:{form}}")
+
+
+def main():
+    post("bubble.dat", gen.bubble_schedule, evaluate,
+         {"correct_cases": "d", "z_moves_after_eval": "d", "z_eval_margin_ns": ".4f",
+          "pre_eval_gap_ns": ".4f"})
 
 
 if __name__ == "__main__":

@@ -3,13 +3,11 @@
 import os
 import sys
 
-import numpy as np
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 sys.path.insert(0, os.path.join(ROOT, "netlist"))
 import gen_encoder as gen  # noqa: E402
-from bubble import load, crossings, cycle_start, registered, z_timing  # noqa: E402
+from bubble import crossings, cycle_start, level_at, post, registered, z_timing  # noqa: E402
 
 
 def latch_edges(w, c, vdd):
@@ -33,11 +31,6 @@ def code_settled(w, c, vdd):
         if up:
             last = up[-1] if last is None else max(last, up[-1])
     return last
-
-
-def level_at(w, name, time, vdd):
-    i = np.searchsorted(w["time"], time)
-    return int(w[name][i] > vdd / 2)
 
 
 def evaluate(w, vdd, cycles, checks):
@@ -87,16 +80,9 @@ def evaluate(w, vdd, cycles, checks):
 
 
 def main():
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    w = load(os.path.join(os.environ["SIGNOFF_DIR"], "encdelay.dat"))
-    cycles, checks = gen.encdelay_schedule()
-    figures, lines = evaluate(w, vdd, cycles, checks)
-    for line in lines:
-        print(line)
-    for name in ("delay_ns", "delay_first_ns", "z_eval_margin_ns"):
-        print(f"{name} = {figures[name]:.4f}")
-    print(f"union_codes = {figures['union_codes']}")
-    print(f"wrong_codes = {figures['wrong_codes']}")
+    post("encdelay.dat", gen.encdelay_schedule, evaluate,
+         {"delay_ns": ".4f", "delay_first_ns": ".4f", "z_eval_margin_ns": ".4f",
+          "union_codes": "d", "wrong_codes": "d"})
 
 
 if __name__ == "__main__":

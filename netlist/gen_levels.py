@@ -8,8 +8,9 @@ SLICES = 31
 
 # Ballast of each comparator by tap group (pf_cmp parameter, um2 of MIM on each first-stage
 # node). The trim step follows ID/gm, which rises along the ladder, so the upper groups carry
-# more ballast. With the triode tail the rise is mild, and these groups hold the tt step
-# between 4.3 and 4.9 mV at taps 1, 8, 16, 17, 24 and 31.
+# more ballast. With the triode tail the rise is mild. The groups were graded for a tt step of
+# 4.3 to 4.9 mV before each slice got its 3.1 kohm reference isolation, which widened the
+# steps to 5.3 to 7.2 mV (trimrange, tt); they have not been graded again.
 BALLAST_GROUPS = [
     (1, 8, 3),
     (9, 16, 4),
