@@ -28,9 +28,11 @@ aperture:
 	signoff sim $(SWEEPS) aperture --corner ss_hot
 	signoff sim $(SWEEPS) aperture --corner ss_cold
 
-# clock spine skew and power at tt
+# clock spines: sampling edge against the feet, skew and power, at every corner
 clkgen:
-	signoff sim $(SWEEPS) clkgen --corner tt
+	for corner in tt ss_hot ss_cold ff_hot; do \
+	    signoff sim $(SWEEPS) clkgen --corner $$corner --out build/clkgen_$$corner || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,5 +1,6 @@
 pf_cmp aperture delay on 118 mV/ns ramps, taps 1, 16 and 31 on the loaded ladder
 .include $ROOT/netlist/pf_ballast.spice
+.include $ROOT/benches/pf_slicebed.spice
 
 .param runit={1597/32}
 .param vtap1={vrefn+(vrefp-vrefn)*(10+runit)/(20+32*runit)}
@@ -18,13 +19,10 @@ xladder refp refn tap1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap16 t17
 
 * one evaluation per transient, starting from reset
 vclock clkin 0 pulse(0 {vdd} 0.1n 50p 50p 10n 20n)
-xclkbuf clk clkin vdd 0 sg13g2_buf_4
-xclkinv clkb clkin vdd 0 sg13g2_inv_4
-cclk clk 0 5f
-cclkb clkb 0 5f
+xclocks clkin clk clkb smp smpb vdd 0 pf_slicebed absent=28
 
 * ramp of 118 mV/ns through zero at 0.2 ns, added to each input times the direction
-vramp ramp 0 pwl(0 -23.6m 1.4n 141.6m)
+vramp ramp 0 pwl(0 -23.6m 2.8n 306.8m)
 vdirection direction 0 dc 0
 
 * inputs: level plus direction times ramp
@@ -34,7 +32,8 @@ vbase31 base31 0 dc {vtap31}
 bin1 in1src 0 v = v(base1) + v(direction)*v(ramp)
 bin16 in16src 0 v = v(base16) + v(direction)*v(ramp)
 bin31 in31src 0 v = v(base31) + v(direction)*v(ramp)
-* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire,
+* which is what its hold capacitor tracks through
 rin1 in1src in1 3100
 rin16 in16src in16 3100
 rin31 in31src in31 3100
@@ -47,9 +46,9 @@ xhi trhi vdd 0 sg13g2_tiehi
 xlo trlo vdd 0 sg13g2_tielo
 
 * slices with their group's ballast
-xcmp1 in1 tap1 clk clkb outp1 outn1 trhi trlo trlo trlo vdd 0 pf_cmp ballast={ballast_tap1}
-xcmp16 in16 tap16 clk clkb outp16 outn16 trhi trlo trlo trlo vdd 0 pf_cmp ballast={ballast_tap16}
-xcmp31 in31 tap31 clk clkb outp31 outn31 trhi trlo trlo trlo vdd 0 pf_cmp ballast={ballast_tap31}
+xcmp1 in1 tap1 smp smpb clk clkb outp1 outn1 trhi trlo trlo trlo vdd 0 pf_cmp ballast={ballast_tap1}
+xcmp16 in16 tap16 smp smpb clk clkb outp16 outn16 trhi trlo trlo trlo vdd 0 pf_cmp ballast={ballast_tap16}
+xcmp31 in31 tap31 smp smpb clk clkb outp31 outn31 trhi trlo trlo trlo vdd 0 pf_cmp ballast={ballast_tap31}
 
 * next stage, one NOR input and 2 fF of wire on each output
 xloadp1 lp1 outp1 trlo vdd 0 sg13g2_nor2_1
@@ -109,12 +108,12 @@ foreach sense 0 1 -1
       let hi[j] = tapv[j] + 0.02
       let steps = 12
     else
-      * sampling instant searched from -0.1 to 0.9 ns after the ramp's zero
+      * sampling instant searched from -0.3 to 0.9 ns after the ramp's zero
       if d > 0
         let lo[j] = dc_thr[j] - 0.9e-9*rate
-        let hi[j] = dc_thr[j] + 0.1e-9*rate
+        let hi[j] = dc_thr[j] + 0.3e-9*rate
       else
-        let lo[j] = dc_thr[j] - 0.1e-9*rate
+        let lo[j] = dc_thr[j] - 0.3e-9*rate
         let hi[j] = dc_thr[j] + 0.9e-9*rate
       end
       let steps = 13
@@ -133,7 +132,7 @@ foreach sense 0 1 -1
     alter vbase1 dc = $&m0
     alter vbase16 dc = $&m1
     alter vbase31 dc = $&m2
-    tran 5p 1.4n
+    tran 5p 2.8n
     let runs = runs + 1
     if runs = 1
       meas tran tclk when v(clk)=$&half rise=1

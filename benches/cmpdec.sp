@@ -1,5 +1,6 @@
 pf_cmp decision time at 6.25 mV overdrive, taps 1 and 31, mid-scale trim
 .include $ROOT/netlist/pf_ballast.spice
+.include $ROOT/benches/pf_slicebed.spice
 
 .param period=4n overdrive=6.25m
 * tap voltages of the 1.597 kohm ladder between the two 10 ohm reference feeds
@@ -22,12 +23,9 @@ xladder refp refn tap1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 t16 t17 t
 
 * clocks
 vclock clkin 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
-xclkbuf clk clkin vdd 0 sg13g2_buf_4
-xclkinv clkb clkin vdd 0 sg13g2_inv_4
-cclk clk 0 5f
-cclkb clkb 0 5f
+xclocks clkin clk clkb smp smpb vdd 0 pf_slicebed absent=29
 
-* inputs, sign alternating every cycle, changed 0.5 ns into reset
+* inputs, sign alternating every cycle, changed while the switches are open
 vin1 in1src 0 pwl(0 {vtap1+overdrive}
 + {3.5n+0*period} {vtap1+overdrive} {3.6n+0*period} {vtap1-overdrive}
 + {3.5n+1*period} {vtap1-overdrive} {3.6n+1*period} {vtap1+overdrive}
@@ -40,7 +38,8 @@ vin31 in31src 0 pwl(0 {vtap31+overdrive}
 + {3.5n+2*period} {vtap31+overdrive} {3.6n+2*period} {vtap31-overdrive}
 + {3.5n+3*period} {vtap31-overdrive} {3.6n+3*period} {vtap31+overdrive}
 + {3.5n+4*period} {vtap31+overdrive} {3.6n+4*period} {vtap31-overdrive})
-* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire,
+* which is what its hold capacitor tracks through
 rin1 in1src in1 3100
 rin31 in31src in31 3100
 cin1 in1 0 2f
@@ -51,8 +50,8 @@ xhi trhi vdd 0 sg13g2_tiehi
 xlo trlo vdd 0 sg13g2_tielo
 
 * slices with their group's ballast
-xcmp1 in1 tap1 clk clkb outp1 outn1 trhi trlo trlo trlo vdd1 0 pf_cmp ballast={ballast_tap1}
-xcmp31 in31 tap31 clk clkb outp31 outn31 trhi trlo trlo trlo vdd31 0 pf_cmp ballast={ballast_tap31}
+xcmp1 in1 tap1 smp smpb clk clkb outp1 outn1 trhi trlo trlo trlo vdd1 0 pf_cmp ballast={ballast_tap1}
+xcmp31 in31 tap31 smp smpb clk clkb outp31 outn31 trhi trlo trlo trlo vdd31 0 pf_cmp ballast={ballast_tap31}
 
 * next stage, one NOR input and 2 fF of wire on each output
 xloadp1 lp1 outp1 trlo vdd 0 sg13g2_nor2_1
@@ -81,8 +80,10 @@ let worst = 0
 let sign = 1
 foreach cycle 1 2 3 4 5
   let start = 1e-9 + $cycle*4e-9
-  let sample = start + 1.9e-9
-  let stopat = start + 1.95e-9
+  * CLK reaches the slices 0.6 to 1.1 ns after the clock source and falls as late after its
+  * fall, so the outputs are read 2.3 ns into the cycle
+  let sample = start + 2.3e-9
+  let stopat = start + 2.35e-9
   meas tran tclk when v(clk)=$&half rise=1 from=$&start
   let t1 = 0
   let t31 = 0
@@ -119,11 +120,11 @@ if worst31 > worst
   let worst = worst31
 end
 
-* first stage of cycle 1: tail voltage 0.3 ns after the clock source edge (about
-* 0.15 ns into evaluation), time for the first-stage nodes to fall to VDD/2
+* first stage of cycle 1: tail voltage 0.15 ns into evaluation, time for the first-stage
+* nodes to fall to VDD/2
 let start = 5e-9
-let probe = start + 0.3e-9
 meas tran tclk when v(clk)=$&half rise=1 from=$&start
+let probe = tclk + 0.15e-9
 meas tran tail1 find v(xcmp1.tail) at=$&probe
 meas tran tail31 find v(xcmp31.tail) at=$&probe
 meas tran fall1 when v(xcmp1.dip)=$&half fall=1 from=$&start

@@ -75,6 +75,9 @@ xlatch31 p31 n31 t31 tb31 done31 vdd 0 pf_srlatch
 
 * Each threshold is the source voltage at the first conversion whose latch output rises, less
 * half a conversion's step. The sampling delay is left out, which the 1 mV step makes small.
+* The search starts after four conversions: the hold capacitors start empty, so the first
+* conversions may set any latch, and a rise then would read as a threshold at the source's start
+* (it read 0.6395 V at taps 1, 2, 3 and 8 before this wait was added).
 .control
 save v(supply) v(nominal) v(sig) v(t1) v(t2) v(t3) v(t4) v(t5) v(t6) v(t7) v(t8) v(t9) v(t10) v(t11) v(t12) v(t13)
 + v(t14) v(t15) v(t16) v(t17) v(t18) v(t19) v(t20) v(t21) v(t22) v(t23) v(t24) v(t25) v(t26)
@@ -84,7 +87,7 @@ let worst = 0
 let k = 1
 while k <= 31
   let level = 0.6*v(supply)[0]
-  meas tran rise_at when v(t{$&k})=$&level rise=1
+  meas tran rise_at when v(t{$&k})=$&level td=17n rise=1
   let edge = floor((rise_at - 1n)/4n)*4n + 1n
   meas tran source find v(sig) at=$&edge
   let offset = (source - 0.0005 - (v(nominal)[0] + k*0.0125))*1e3

@@ -71,8 +71,9 @@ vclock clkin 0 pulse(0 {{vdd}} 1n 50p 50p {{period/2-50p}} {{period}})
 {stimulus.format(cycles=cycles)}
 xbed sig clkin dirin refp refn d0 d1 d2 d3 d4 vdd vddb 0 pf_testbed
 
-* KLU and reltol 1e-3 halve the run time against Sparse at 1e-4, with power within 0.5%.
-.options method=gear reltol=1e-3 klu
+* KLU and reltol 1e-3 halve the run time against Sparse at 1e-4, with power within 0.5%, and
+* trapezoidal integration takes about a third less again than gear.
+.options method=trap reltol=1e-3 klu
 .tran 100p {{1n+{cycles + 1}*period}} uic
 {analysis}.end
 """

@@ -30,9 +30,10 @@ BEFORE_RESOLUTION = 0.125 * MV
 WIDENINGS = 4
 MAX_ROUNDS = ts.slice_rounds(SPAN, NEAR_SPAN, RESOLUTION, BEFORE_RESOLUTION, WIDENINGS)
 
-# one evaluation per transient: CLK rises at 0.1 ns and stays high for the rest of the half period
+# one evaluation per transient: the clock source rises at 0.1 ns and stays high, and the slices'
+# CLK follows 0.7 ns later at tt
 CLOCK_RISE = 0.1e-9
-STOP = 1.6e-9
+STOP = 2.0e-9
 STEP = 20e-12
 
 # A slice still metastable at the stop is run again with a later stop; one still undecided
@@ -42,9 +43,8 @@ LATE_STOPS = (3.2e-9, 6.4e-9)
 SOURCE_OHMS = SLICES * 100
 REFERENCE_OHMS = 10
 
-# clock spine wire of each line, and the register clock load
-SPINE_WIRE_FF = 500
-REGISTER_CLOCK_FF = 30
+# clock generator with the converter's spine wires; every slice is in the deck
+SLICE_BED = HERE / "pf_slicebed.spice"
 
 # Singular-matrix warnings during gmin stepping are recovered by ngspice and are not failures.
 ERROR_LINE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)",
@@ -66,6 +66,7 @@ def deck(header, netlist, vdd, vrefn, vrefp):
         "pemroflash trim search, ladder and 31 comparator slices",
         f".include {header}",
         f".include {netlist}",
+        f".include {SLICE_BED}",
         "",
         f"vdd vdd 0 {vdd}",
         "",
@@ -78,11 +79,7 @@ def deck(header, netlist, vdd, vrefn, vrefp):
         "",
         "* clocks, through the clock generator as in the converter",
         f"vclock clkin 0 pulse(0 {vdd} {CLOCK_RISE} 50p 50p 10n 20n)",
-        "xclkbuf clk clkin vdd 0 sg13g2_buf_4",
-        "xclock clk clkc clkcb ck vdd 0 pf_clkgen",
-        f"cspinec clkc 0 {SPINE_WIRE_FF}f",
-        f"cspinecb clkcb 0 {SPINE_WIRE_FF}f",
-        f"cck ck 0 {REGISTER_CLOCK_FF}f",
+        "xclocks clkin clkc clkcb smp smpb vdd 0 pf_slicebed absent=0",
         "",
     ]
     for k in range(1, SLICES + 1):
@@ -94,11 +91,13 @@ def deck(header, netlist, vdd, vrefn, vrefp):
         for bit in range(ts.BITS):
             lines.append(f"vtr{k}_{bit} tr{k}_{bit} 0 dc {trim_level(ts.MID_CODE, bit, vdd)}")
         trims = " ".join(f"tr{k}_{bit}" for bit in reversed(range(ts.BITS)))
-        lines += [f"xcmp{k} in{k} tap{k} clkc clkcb op{k} on{k} {trims} vdd 0 pf_cmp "
+        lines += [f"xcmp{k} in{k} tap{k} smp smpb clkc clkcb op{k} on{k} {trims} vdd 0 pf_cmp "
                   f"ballast={gen_levels.ballast(k)}",
                   f"xlatch{k} op{k} on{k} t{k} tb{k} done{k} vdd 0 pf_srlatch",
                   ""]
-    lines += [".options method=gear reltol=1e-4 klu noinit", ".end", ""]
+    # trapezoidal integration, as in the converter benches: the 8-cycle power probe took 134 s with
+    # it against 196 s with gear; gear was not rerun on this bench for the sampled front end
+    lines += [".options method=trap reltol=1e-4 klu noinit", ".end", ""]
     return "\n".join(lines)
 
 

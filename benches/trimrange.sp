@@ -1,5 +1,6 @@
 pf_cmp trim thresholds for every code, taps 1, 16 and 31 on the loaded ladder
 .include $ROOT/netlist/pf_ballast.spice
+.include $ROOT/benches/pf_slicebed.spice
 
 .param runit={1597/32}
 .param vtap1={vrefn+(vrefp-vrefn)*(10+runit)/(20+32*runit)}
@@ -18,16 +19,14 @@ xladder refp refn tap1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 tap16 t17
 
 * one evaluation per transient, starting from reset
 vclock clkin 0 pulse(0 {vdd} 0.1n 50p 50p 10n 20n)
-xclkbuf clk clkin vdd 0 sg13g2_buf_4
-xclkinv clkb clkin vdd 0 sg13g2_inv_4
-cclk clk 0 5f
-cclkb clkb 0 5f
+xclocks clkin clk clkb smp smpb vdd 0 pf_slicebed absent=28
 
 * inputs
 vin1 in1src 0 dc {vtap1}
 vin16 in16src 0 dc {vtap16}
 vin31 in31src 0 dc {vtap31}
-* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire,
+* which is what its hold capacitor tracks through
 rin1 in1src in1 3100
 rin16 in16src in16 3100
 rin31 in31src in31 3100
@@ -47,9 +46,9 @@ xbuf0 tr0 tr0src vdd 0 sg13g2_buf_1
 xlo low vdd 0 sg13g2_tielo
 
 * slices with their group's ballast
-xcmp1 in1 tap1 clk clkb outp1 outn1 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap1}
-xcmp16 in16 tap16 clk clkb outp16 outn16 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap16}
-xcmp31 in31 tap31 clk clkb outp31 outn31 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap31}
+xcmp1 in1 tap1 smp smpb clk clkb outp1 outn1 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap1}
+xcmp16 in16 tap16 smp smpb clk clkb outp16 outn16 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap16}
+xcmp31 in31 tap31 smp smpb clk clkb outp31 outn31 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap31}
 
 * next stage, one NOR input and 2 fF of wire on each output
 xloadp1 lp1 outp1 low vdd 0 sg13g2_nor2_1
@@ -155,7 +154,7 @@ foreach code 8 9 10 11 12 13 14 15 7 6 5 4 3 2 1 0
       alter vin1 dc = $&m0
       alter vin16 dc = $&m1
       alter vin31 dc = $&m2
-      tran 5p 1.4n
+      tran 5p 2.8n
       let runs = runs + 1
       let last = length(time) - 1
       let dir[0] = v(outp1)[last] - v(outn1)[last]

@@ -1,28 +1,35 @@
-* pf_cmp: double-tail dynamic comparator with mirrored MIM offset trim
-.subckt pf_cmp INP INN CLK CLKB OUTP OUTN TR3 TR2 TR1 TR0 VDD VSS ballast=4
+* pf_cmp: sampled double-tail dynamic comparator with mirrored MIM offset trim
+.subckt pf_cmp INP INN SMP SMPB CLK CLKB OUTP OUTN TR3 TR2 TR1 TR0 VDD VSS ballast=4
+
+* input sampling
+* Both inputs are held on their own capacitors before CLK rises, so the pair's kick lands on
+* the two hold nodes alike (common mode at the threshold) and never on VIN or the tap.
+xsnp INP SMP HP VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ carries the low taps at tt and ff (2.8 kohm at 0.65 V, tt); off above about 0.56 V at ss_cold
+xspp INP SMPB HP VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ 1.2 kohm at 1.05 V, tt; at 2 um its channel charge lands alike on both hold nodes (8 um left 37 mV at tap 31)
+xsnn INN SMP HN VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ as xsnp
+xspn INN SMPB HN VDD sg13_lv_pmos w=2u l=0.13u ng=1 $ as xspp
+xchp HP VSS cap_cmim w=5.2u l=5.2u $ about 40 fF, over 3x the pair's gate; kT/C 0.5 mV at 110 C
+xchn HN VSS cap_cmim w=5.2u l=5.2u $ as xchp
 
 * first stage
-xtail TAIL CLK VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 $ triode foot, 224 A/m at 1.1 V ss_cold; evens the current along the ladder
-xinp DIP INP TAIL VSS sg13_lv_nmos w=32u l=0.26u ng=8 $ gm/ID 21.5 at VGS 0.45 ss_cold L 0.26 (tap 1, tail near 0.21 V), 2.1 A/m
-xinn DIN INNI TAIL VSS sg13_lv_nmos w=32u l=0.26u ng=8 $ as xinp
-
-* reference isolation
-* The tap reaches its gate through 31 x 100 ohm, the share of VIN's source that each slice
-* sees, so the pair's kick lands alike on both inputs. With the tap wired straight to the gate,
-* the whole-converter run read up to 11 LSB low.
-xriso INN INNI VSS rppd w=0.5u l=5.7u $ 2964 ohm body at 260 ohm/sq and 2 x 70 ohm contacts, 3.1 kohm
-cwi INNI VSS 2f
-xrstp DIP CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ 113 A/m at 1.1 V ss_cold, 0.23 mA to recharge the node in the reset half
-xrstn DIN CLK VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ as xrstp
+xtail TAIL CLK VSS VSS sg13_lv_nmos w=3u l=0.13u ng=3 $ triode foot, 224 A/m at 1.1 V ss_cold; 3 um holds tap 1 at 60 mV of tail (tt), which lifts its trim step to 4.1 mV
+xinp DIP HP TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ 1.5 fF/um of gate (fT 8.5 GHz at gm/ID 15, tt), 12 fF against 40 fF of hold
+xinn DIN HN TAIL VSS sg13_lv_nmos w=8u l=0.13u ng=4 $ as xinp
+xrstp DIP CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ 113 A/m at 1.1 V ss_cold, 0.11 mA recharges 50 fF in 0.5 ns of the 2 ns reset half
+xrstn DIN CLK VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ as xrstp
 
 * latch
+* The hold-downs are sized to outpull the latch's PMOS branch until DIP and DIN are close to
+* their threshold. The first stage has then gained several times more before the latch starts,
+* which is what keeps the latch's mismatch small at the input. With 0.5 um hold-downs it was
+* released early and the latch set most of the slice's offset (10 to 16 mV sigma at tt).
 xltail LAT CLKB VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ 109 A/m at 1.1 V ss_hot, latch current
-xlpp OUTP OUTN LAT VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ fT 10.9 GHz at 0.6 V ss_hot, twice the NMOS width for equal drive
-xlpn OUTN OUTP LAT VDD sg13_lv_pmos w=1u l=0.13u ng=1 $ as xlpp
-xlnp OUTP OUTN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ fT 16 GHz at 0.6 V ss_hot, 15.4 A/m
-xlnn OUTN OUTP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xlnp
-xhp OUTP DIP VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ holds OUTP low in reset, 208 A/m at 1.1 V ss_hot; small load on DIP
-xhn OUTN DIN VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 $ as xhp
+xlpp OUTP OUTN LAT VDD sg13_lv_pmos w=2u l=0.26u ng=2 $ 6.7 A/m at 0.6 V ss_hot, 1.4x the current of 1u x 0.13u on 4x the area, for half the mismatch
+xlpn OUTN OUTP LAT VDD sg13_lv_pmos w=2u l=0.26u ng=2 $ as xlpp
+xlnp OUTP OUTN VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 $ 25.7 A/m at 0.6 V ss_hot, long for the same reason as xlpp
+xlnn OUTN OUTP VSS VSS sg13_lv_nmos w=1u l=0.26u ng=1 $ as xlnp
+xhp OUTP DIP VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ holds OUTP low in reset, 208 A/m at 1.1 V ss_hot; wide, as noted above
+xhn OUTN DIN VSS VSS sg13_lv_nmos w=2u l=0.13u ng=2 $ as xhp
 
 * trim complements, static, so the smallest devices
 xibp0 TRB0 TR0 VDD VDD sg13_lv_pmos w=0.3u l=0.13u ng=1
@@ -36,10 +43,11 @@ xibn3 TRB3 TR3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * trim units
 * Each unit is the smallest legal MIM, 1.14 x 1.15 um (about 2.15 fF), kept as its own
-* instance. The units of a bit share their bottom plate and one switch with a finger a unit.
-* An off unit still loads its node through the switch's drain junction, so every bit gets the
-* same drain area a unit (half a shared drain). A lone 0.3 um finger has twice that, which makes
-* the bit 0 steps about 10% smaller than the others.
+* instance. The units of a bit share their bottom plate and one switch with a finger a unit,
+* and each bottom plate also carries one unit to VSS for every unit on the first-stage node.
+* An off unit then loads its node with about half a unit rather than a junction, which halves
+* the step for little added capacitance (ballast alone would need about 60 fF a node).
+* Bit 0 keeps two 0.15 um fingers, so every bit has the same drain area a unit.
 
 xcp3_0 DIP Bp3 cap_cmim w=1.14u l=1.15u
 xcp3_1 DIP Bp3 cap_cmim w=1.14u l=1.15u
@@ -49,19 +57,34 @@ xcp3_4 DIP Bp3 cap_cmim w=1.14u l=1.15u
 xcp3_5 DIP Bp3 cap_cmim w=1.14u l=1.15u
 xcp3_6 DIP Bp3 cap_cmim w=1.14u l=1.15u
 xcp3_7 DIP Bp3 cap_cmim w=1.14u l=1.15u
-xsp3 Bp3 TR3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ 8 fingers of 0.3 um, one a unit; 224 A/m at 1.1 V ss_cold, 9 kohm a finger, 20 ps with its unit
+xgp3_0 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xgp3_1 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xgp3_2 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xgp3_3 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xgp3_4 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xgp3_5 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xgp3_6 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xgp3_7 Bp3 VSS cap_cmim w=1.14u l=1.15u
+xsp3 Bp3 TR3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ 8 fingers of 0.3 um, one a unit; 224 A/m at 1.1 V ss_cold, 9 kohm a finger, 40 ps with its two units
 
 xcp2_0 DIP Bp2 cap_cmim w=1.14u l=1.15u
 xcp2_1 DIP Bp2 cap_cmim w=1.14u l=1.15u
 xcp2_2 DIP Bp2 cap_cmim w=1.14u l=1.15u
 xcp2_3 DIP Bp2 cap_cmim w=1.14u l=1.15u
+xgp2_0 Bp2 VSS cap_cmim w=1.14u l=1.15u
+xgp2_1 Bp2 VSS cap_cmim w=1.14u l=1.15u
+xgp2_2 Bp2 VSS cap_cmim w=1.14u l=1.15u
+xgp2_3 Bp2 VSS cap_cmim w=1.14u l=1.15u
 xsp2 Bp2 TR2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ 4 fingers of 0.3 um, one a unit, as the bit 3 switch
 
 xcp1_0 DIP Bp1 cap_cmim w=1.14u l=1.15u
 xcp1_1 DIP Bp1 cap_cmim w=1.14u l=1.15u
+xgp1_0 Bp1 VSS cap_cmim w=1.14u l=1.15u
+xgp1_1 Bp1 VSS cap_cmim w=1.14u l=1.15u
 xsp1 Bp1 TR1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ 2 fingers of 0.3 um, one a unit, as the bit 3 switch
 
 xcp0_0 DIP Bp0 cap_cmim w=1.14u l=1.15u
+xgp0_0 Bp0 VSS cap_cmim w=1.14u l=1.15u
 xsp0 Bp0 TR0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ 2 fingers of 0.15 um: same on-resistance, and one shared drain like the other bits
 
 xcn3_0 DIN Bn3 cap_cmim w=1.14u l=1.15u
@@ -72,20 +95,42 @@ xcn3_4 DIN Bn3 cap_cmim w=1.14u l=1.15u
 xcn3_5 DIN Bn3 cap_cmim w=1.14u l=1.15u
 xcn3_6 DIN Bn3 cap_cmim w=1.14u l=1.15u
 xcn3_7 DIN Bn3 cap_cmim w=1.14u l=1.15u
+xgn3_0 Bn3 VSS cap_cmim w=1.14u l=1.15u
+xgn3_1 Bn3 VSS cap_cmim w=1.14u l=1.15u
+xgn3_2 Bn3 VSS cap_cmim w=1.14u l=1.15u
+xgn3_3 Bn3 VSS cap_cmim w=1.14u l=1.15u
+xgn3_4 Bn3 VSS cap_cmim w=1.14u l=1.15u
+xgn3_5 Bn3 VSS cap_cmim w=1.14u l=1.15u
+xgn3_6 Bn3 VSS cap_cmim w=1.14u l=1.15u
+xgn3_7 Bn3 VSS cap_cmim w=1.14u l=1.15u
 xsn3 Bn3 TRB3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ as xsp3
 
 xcn2_0 DIN Bn2 cap_cmim w=1.14u l=1.15u
 xcn2_1 DIN Bn2 cap_cmim w=1.14u l=1.15u
 xcn2_2 DIN Bn2 cap_cmim w=1.14u l=1.15u
 xcn2_3 DIN Bn2 cap_cmim w=1.14u l=1.15u
+xgn2_0 Bn2 VSS cap_cmim w=1.14u l=1.15u
+xgn2_1 Bn2 VSS cap_cmim w=1.14u l=1.15u
+xgn2_2 Bn2 VSS cap_cmim w=1.14u l=1.15u
+xgn2_3 Bn2 VSS cap_cmim w=1.14u l=1.15u
 xsn2 Bn2 TRB2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ as xsp2
 
 xcn1_0 DIN Bn1 cap_cmim w=1.14u l=1.15u
 xcn1_1 DIN Bn1 cap_cmim w=1.14u l=1.15u
+xgn1_0 Bn1 VSS cap_cmim w=1.14u l=1.15u
+xgn1_1 Bn1 VSS cap_cmim w=1.14u l=1.15u
 xsn1 Bn1 TRB1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as xsp1
 
 xcn0_0 DIN Bn0 cap_cmim w=1.14u l=1.15u
+xgn0_0 Bn0 VSS cap_cmim w=1.14u l=1.15u
 xsn0 Bn0 TRB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ as xsp0
+
+* centring unit
+* At code 1000 DIP carries one unit on and one off more than DIN, which puts the threshold half
+* a step above the tap. A fixed off unit on DIN balances that, so the reach is alike both ways.
+xcnc DIN Bnc cap_cmim w=1.14u l=1.15u
+xgnc Bnc VSS cap_cmim w=1.14u l=1.15u
+xsnc Bnc VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ held off, as bit 0's switch, so the unit loads DIN as an off trim unit does
 
 * ballast, graded by tap group (netlist/gen_levels.py) for a 3.5 to 5 mV step at tt
 xbp DIP VSS cap_cmim w={sqrt(ballast)*1u} l={sqrt(ballast)*1u}

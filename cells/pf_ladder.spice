@@ -38,9 +38,9 @@ xr30 TAP30 TAP31 VSS rppd w=4u l=0.5u $ 32.5 ohm body at 260 ohm/sq, 17.5 ohm co
 xr31 TAP31 VREFP VSS rppd w=4u l=0.5u $ 32.5 ohm body at 260 ohm/sq, 17.5 ohm contacts
 
 * tap decoupling
-* Sized so that the ladder takes the comparators' kick as VIN does through its 100 ohm. At
-* 150 fF the taps held still while VIN moved and the converter read up to 11 LSB low; with
-* none they moved more than VIN and it read up to 6 LSB high.
+* Each tap gets its slice's 40 fF hold capacitor back when tracking starts. At 45 fF the tap
+* takes about half of the hold node's excursion and all taps recover together through the ladder
+* in about 0.4 ns (1.6 kohm against 31 x 85 fF); 150 fF would take less of it but recover in 1 ns.
 xc1 TAP1 VSS cap_cmim w=5.5u l=5.5u $ 45 fF
 xc2 TAP2 VSS cap_cmim w=5.5u l=5.5u $ 45 fF
 xc3 TAP3 VSS cap_cmim w=5.5u l=5.5u $ 45 fF

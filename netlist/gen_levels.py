@@ -7,19 +7,24 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 SLICES = 31
 
 # Ballast of each comparator by tap group (pf_cmp parameter, um2 of MIM on each first-stage
-# node). The trim step follows ID/gm, which rises along the ladder, so the upper groups carry
-# more ballast. With the triode tail the rise is mild. The groups were graded for a tt step of
-# 4.3 to 4.9 mV before each slice got its 3.1 kohm reference isolation, which widened the
-# steps to 5.3 to 7.2 mV (trimrange, tt); they have not been graded again.
+# node, each a square on the 5 nm grid). The trim step follows ID/gm, which rises along the
+# ladder, so the upper groups carry more ballast. Tap 1 at ss_cold has the shortest reach, so
+# the lowest group has little more than the smallest legal MIM, and it ends at tap 6 so that
+# its last tap still steps by under 5 mV at tt.
 BALLAST_GROUPS = [
-    (1, 8, 3),
-    (9, 16, 4),
-    (17, 24, 5),
-    (25, 31, 5),
+    (1, 6, 1.69),
+    (7, 16, 4),
+    (17, 24, 5.76),
+    (25, 31, 6.25),
 ]
 
 # VIN wire along 31 slices, about 320 um of Metal3 at 0.2 fF/um
 VIN_WIRE_FF = 64
+
+# clock spines: CLKC and CLKCB are 2 um wide from the middle out (as in benches/clkgen.sp),
+# SMP and SMPB run beside VIN at its width
+SPINE_WIRE_FF = 500
+SAMPLING_WIRE_FF = 64
 
 
 def ballast(tap):
@@ -46,15 +51,19 @@ def frontend():
         f"+ {outputs}",
         "",
         f"xladder VREFP VREFN {taps} VSS pf_ladder",
-        "xclock CLK CLKC CLKCB CK VDD VSS pf_clkgen",
+        "xclock CLK CLKC CLKCB SMP SMPB CK VDD VSS pf_clkgen",
         "",
-        "* VIN wire load",
+        "* wire loads",
         f"cvin VIN VSS {VIN_WIRE_FF}f",
+        f"cclkc CLKC VSS {SPINE_WIRE_FF}f",
+        f"cclkcb CLKCB VSS {SPINE_WIRE_FF}f",
+        f"csmp SMP VSS {SAMPLING_WIRE_FF}f",
+        f"csmpb SMPB VSS {SAMPLING_WIRE_FF}f",
         "",
     ]
     for k in range(1, SLICES + 1):
         trims = " ".join(f"TRIM{4 * k - 1 - b}" for b in range(4))
-        lines.append(f"xcmp{k} VIN TAP{k} CLKC CLKCB P{k} N{k} {trims} VDD VSS pf_cmp "
+        lines.append(f"xcmp{k} VIN TAP{k} SMP SMPB CLKC CLKCB P{k} N{k} {trims} VDD VSS pf_cmp "
                      f"ballast={ballast(k)}")
     lines += [".ends", ""]
     return "\n".join(lines)

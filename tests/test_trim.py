@@ -40,8 +40,9 @@ def test_deck_gives_every_slice_its_own_source_and_ballast():
         assert f"tr{k}_3 tr{k}_2 tr{k}_1 tr{k}_0 vdd 0 pf_cmp ballast={gen_levels.ballast(k)}" in text
     assert text.count(" pf_cmp ") == 31
     assert text.count(" pf_srlatch") == 31
-    assert "xclock clk clkc clkcb ck vdd 0 pf_clkgen" in text
-    assert "xcmp1 in1 tap1 clkc clkcb op1 on1 " in text
+    assert "xclocks clkin clkc clkcb smp smpb vdd 0 pf_slicebed absent=0" in text
+    assert f".include {trim.SLICE_BED}" in text
+    assert "xcmp1 in1 tap1 smp smpb clkc clkcb op1 on1 " in text
 
 
 def test_rounds_are_bounded_by_the_worst_search():
