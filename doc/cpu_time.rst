@@ -1,17 +1,18 @@
 Run times
 =========
 
-The whole converter holds about 2500 PSP devices, and ngspice spends nearly all of its time
-evaluating them. A 4 ns cycle takes about 120 accepted time points, and each costs about 70 ms
-of one core, so a conversion costs 10 to 13 s. All times below are wall-clock times of one
-ngspice process (one thread) on the 8-core build machine, with seven to ten other simulations
-running beside it, as in CI. All runs are of the schematic.
+The whole converter holds more than 2500 PSP devices, and ngspice spends
+nearly all of its time evaluating them. A 4 ns cycle takes about 120 accepted time points, so a
+conversion costs 10 to 13 s of one core. All times below are wall-clock times of one ngspice
+process (one thread) on the 8-core build machine, with five to seven other simulations running
+beside it, as in CI. All runs are of the schematic; the converter decks and the trim search
+use the trapezoidal rule with KLU (``.options method=trap ... klu``).
 
 Whole converter
 ---------------
 
 The sine was the first whole-converter run, and its time set the benches' minutes (45 for the
-128-conversion decks).
+131-cycle decks, 30 for ramp500, 20 for power). Times of the sampled front end:
 
 .. list-table::
    :header-rows: 1
@@ -24,19 +25,27 @@ The sine was the first whole-converter run, and its time set the benches' minute
    * - sine, 131 cycles
      - tt
      - 28.1 min
-     - first run, as the design first stood
-   * - sine, 131 cycles
-     - tt
-     - 27.9 min
-     - after the kick fix
+     - ``signoff sim ... sine --corner tt``, beside the trim search
    * - ramp, 131 cycles
-     - tt, ss_hot, ss_cold, ff_hot
-     - 24.5, 22.1, 23.9, 24.5 min
-     - after the kick fix
+     - tt
+     - 24.9 min
+     - beside the sine and the trim search
+   * - ramp, 131 cycles
+     - ss_hot, ss_cold, ff_hot
+     - 22.9, 24.1, 26.8 min
+     - run together with ramp500 at tt, two aperture runs and frontend_check
+   * - ramp500, 67 cycles of 2 ns
+     - tt
+     - 11.1 min
+     - beside the same runs (its rows' corners are ss_hot and ss_cold)
    * - power, 35 cycles
      - tt
-     - 6.9 min
-     - first run; about 10 min after the kick fix
+     - 8.3 min
+     -
+
+History: before the front end was sampled, the sine at tt took 28.1 min (the first run of
+all, as the design first stood) and 27.9 min after the kick fix, the ramp 22.1 to 24.5 min at
+the four corners and the power 6.9 min, later about 10 min.
 
 Two settings in benches/gen_converter_benches.py halve the time. A five-conversion probe of the
 power deck at tt took 210 s with Sparse at reltol 1e-4, 101 s at reltol 1e-3 and 87 s with KLU
@@ -61,8 +70,9 @@ Block benches
      - 60 conversions with the real pf_evaltime
    * - trim, one mismatch sample
      - tt
-     - about 10 min
-     - 51 search rounds, every slice out of reach before the kick fix
+     - 437 to 555 s
+     - 29 search rounds on the slice bed, ten samples five at a time beside three converter
+       runs (``--samples 10 -j 5``), about 85 core-minutes in all
    * - trimrange
      - ss_cold
      - 1.3 min
@@ -72,8 +82,8 @@ Block benches
      - 14 s
      -
    * - aperture
-     - ss_hot
-     - 40 s
+     - ss_hot, ss_cold
+     - about 40 s each
      - a make target, not in CI
    * - clkgen
      - tt
@@ -81,12 +91,63 @@ Block benches
      - a make target, not in CI
    * - frontend_check, 440 cycles
      - tt
-     - 26 min
-     - a make target, not in CI, run alone
+     - 48.5 min
+     - a make target, not in CI, beside a whole CI run (26 min alone before the front end was
+       sampled)
 
-The whole ``signoff run`` of CI, with its planted fault, took 47.7 minutes on 8 cores and 237
-minutes of CPU, against the 30 minutes aimed for. The sine started about 20 minutes into the run
-and took about 25 more, the longest single simulation.
+The trim bench keeps the trapezoidal rule: a probe of the power deck took 134 s with trap and
+196 s with gear, and gear was not run on the trim bench itself (benches/trim.py).
 
-A trim sample is over the 7 minutes planned for it, because a slice whose threshold lies outside
-the search window is followed outward before the bisection. Not measured: encdelay and ramp500.
+The whole of CI
+---------------
+
+``.ci/run`` on a clean clone at the commit that records the corner ramps, with an empty HOME,
+ended SIGNOFF OPEN after 51.5 minutes on the 8-core machine and took 230 minutes of CPU (user
+13774 s, system 26 s, read by ``/usr/bin/time -v``), with one frontend_check run beside it. The
+times of its runs, from each run folder's first and last file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Bench
+     - Corners or samples
+     - Time each
+   * - ramp
+     - tt, ss_hot, ss_cold, ff_hot
+     - 22.9, 19.8, 21.0, 23.4 min
+   * - sine
+     - tt
+     - 24.2 min
+   * - trim
+     - ten samples at tt
+     - 362 to 437 s (65 min in all)
+   * - bubble
+     - four corners
+     - 312 to 334 s
+   * - bubble under the planted fault
+     - as the faults group runs it
+     - 256 s for the group
+   * - ramp500
+     - ss_hot, ss_cold
+     - 352, 374 s
+   * - power
+     - tt
+     - 385 s
+   * - encdelay
+     - ss_hot
+     - 247 s
+   * - trimrange
+     - four corners
+     - 198 to 227 s
+   * - cmpdec
+     - ss_hot, ss_cold
+     - 15 s
+
+The sum is about 235 minutes, against the 200 core-minutes aimed for. A second clean-clone run,
+two commits later (changes to the docs, the pending list and the frontend_check deck, which CI
+does not run) and with nothing beside it, ended SIGNOFF OPEN after 51.3 minutes and took 248
+minutes of CPU (user 14848 s, system 29 s); the spec group took 2791 s and the faults 280 s. The sine started about 23
+minutes into the run, after the ramps and the trim samples had taken the cores, and ended the
+spec group. On a 2-core machine the same work would need at least 115 to 124 minutes, at or
+over the 120 allowed; cutting it is open (the ramps and the trim samples are two thirds of it).

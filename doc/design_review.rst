@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was built, by working concrete cases through it and
 recomputing its budgets. A second review of the plan and the specification added the cases
-R1 to R5 below. Each row gives the failing case, how much it matters, the fix that is now in the
+R1 to R5 below, and a review of the first whole converter added DR10 to DR13, which replaced its
+input network with sampled inputs. Each row gives the failing case, how much it matters, the fix that is now in the
 design, the test or run that covers it and where it stands. Figures name the run that made them
 and all come from the schematic, since nothing is drawn yet.
 
@@ -28,10 +29,10 @@ First review
        and the nearer is kept. The step is held at or below 5 mV at tt.
      - tests/test_trim_search.py (a comparator 0.9 step past a boundary picks the upper code),
        the trim bench's per-slice code, step and residual.
-     - The search code is met: tests/test_trim_search.py passes. The trim bench at tt prints every
-       slice's code, step and residual, but trim_error is not met (8.5 to 48.0 mV over ten
-       samples in CI) because the 31-slice deck puts the untrimmed thresholds up to 94 mV from
-       ideal, past the trim's reach. On the pending list.
+     - Met. tests/test_trim_search.py passes, and the trim bench at tt prints every slice's
+       code, step and residual. With sampled inputs (DR10) the untrimmed thresholds lie within
+       13 to 25 mV of ideal, inside the reach, and the worst residual was 2.05 to 2.58 mV
+       over the row's ten samples (``signoff sim`` of trim at tt, schematic).
    * - DR2
      - Trim units on one node only give 5.8 mid-scale steps of reach and leave 2 to 4 mV of
        offset at mid-scale.
@@ -39,8 +40,10 @@ First review
      - Mirror array: units 1, 2, 4 and 8 on each first-stage node, bit and complement, switched
        at the grounded bottom plates, with the ballast on both nodes.
      - trimrange prints the reach up and down and every step at taps 1, 16 and 31.
-     - Met on the schematic. trimrange, smaller direction at taps 1, 16 and 31: 39.7 mV (tt),
-       41.9 mV (ss_hot), 30.8 mV (ss_cold), 43.7 mV (ff_hot).
+     - Met on the schematic. trimrange, smaller direction at taps 1, 16 and 31, with the sampled
+       slice: 29.3 mV (tt), 30.0 mV (ss_hot), 22.5 mV (ss_cold), 32.6 mV (ff_hot). A unit on each
+       bottom plate and a fixed off unit on DIN, which centres code 1000, were added to the
+       mirror array (doc/notes_cmp.rst).
    * - DR3
      - The step follows ID/gm, which changes two to three times along the ladder and 1.5 times
        over temperature, so one sizing misses either the reach at tap 1 or the step at tap 31.
@@ -48,9 +51,11 @@ First review
      - Ballast graded by tap group, input pair at L of 0.26 um or more and out of weak
        inversion at tap 1.
      - trimrange at taps 1, 16 and 31 at every corner, trim prints all 31 steps at tt.
-     - Reach met at every corner (DR2). The steps at tt run 5.3 to 7.2 mV on taps 1, 16 and 31,
-       above the 5 mV aimed for, since the 3.1 kohm input network (S1) was added after the
-       ballast was graded. The ballast has not been graded again.
+     - Met on the schematic. The ballast was graded again for the sampled slice (groups 1 to 6,
+       7 to 16, 17 to 24 and 25 to 31): trimrange at tt steps by 3.81 to 4.89 mV on taps 1, 16
+       and 31, and a copy of the deck on the group edges (6 to 9, 17, 24, 25) by 4.09 to
+       4.89 mV. The pair is now 8 um at L = 0.13 um for the offset budget (DR10), so the
+       L bound of this fix no longer holds.
    * - DR4
      - A late decision moves Z after the ROM has started, so codes k and k-1 OR together
        (15 and 16 give 31).
@@ -89,18 +94,21 @@ First review
        of the trim deck fed through 31 x 100 ohm with a 31st of the VIN wire load.
      - The whole-converter ramp at every corner, and a make target comparing the front end
        with a shared VIN against the slices.
-     - Not met. make frontend-check at tt (1 mV a conversion, mid-scale trim, after the S1
-       fix) puts the thresholds +9 mV at tap 1, -11 mV at tap 11, 0 at tap 21 and +38 mV at
-       tap 31 from ideal, where trimrange gives +3.3, +1.1 and +4.6 mV at taps 1, 16 and 31.
-       See S1.
+     - Superseded by DR10: with sampled inputs the kick no longer reaches VIN or the taps.
+       make frontend-check at tt on the sampled front end (1 mV a conversion, mid-scale trim)
+       puts all 31 thresholds 0 to +4 mV from ideal, against -11 to +38 mV before; at taps 1,
+       16 and 31 it reads +3, +3.5 and 0 mV where trimrange gives +0.6, +1.1 and +1.6 mV.
    * - DR8
      - The sampling instant follows the first stage's integration time, which varies along the
        ladder (188 ps spread costs 3 dB of SNDR).
      - risks sndr
      - Spread held to 100 ps, first-stage current within about 1.6 times along the ladder.
      - benches/aperture.sp (``make aperture``).
-     - Met on the schematic. aperture at ss_hot: 127.8, 103.3 and 86.2 ps at taps 1, 16 and 31,
-       a spread of 42.5 ps.
+     - Superseded by DR11: the sampling instant is now the switches' turn-off, and its spread
+       comes from their on-resistance along the ladder. aperture at tt gives 485, 444 and 410 ps
+       before the CLK edge at taps 1, 16 and 31, a spread of 79 ps. At ss_hot it gives 729,
+       597 and 547 ps (spread 192 ps), at ss_cold 798, 584 and 528 ps (spread 273 ps): over
+       the 100 ps held here and the 20 ps of DR11. Open, on the pending list (frontend).
    * - DR9
      - The benches and faults may take over 30 minutes on 8 cores, and a whole-converter run
        10 to 21 minutes.
@@ -108,8 +116,9 @@ First review
      - Power from 32 conversions, ramp500 from 64, faults at short benches, the first
        converter run timed before its bench's minutes were set.
      - doc/cpu_time.rst.
-     - Recorded in doc/cpu_time.rst. A whole-converter run takes about 28 minutes on one core,
-       against the 15 minutes planned.
+     - Recorded in doc/cpu_time.rst. A whole-converter run takes 20 to 28 minutes on one core,
+       against the 15 minutes planned. The whole CI run took 51 minutes on 8 cores and 230 to
+       248 minutes of CPU, over the 200 aimed for and at or over 120 minutes on 2 cores. Open.
 
 Second review
 -------------
@@ -192,6 +201,70 @@ input network of every slice, so it is kept here with the review's cases.
        capacitors are cut to 45 fF, so the kick lands alike on both inputs. The slice benches
        drive INP through the same share. doc/failures/kickback.rst lists the attempts.
      - A four-conversion probe of DC steps at tt, then sine and ramp.
-     - Improved, not met. The sine at tt reads within 3 LSB (was 5 to 11 LSB low), the ramp within
-       2 to 3 LSB at every corner, with code 31 missing. function_typical, function_corners,
-       ramp_codes and trim_error are on the pending list.
+     - Superseded by DR10. The 3.1 kohm resistor is gone and the taps keep 45 fF.
+
+Review of the first landing
+---------------------------
+
+The first whole converter and a revision of its front end were read against the plan. Each slice
+now samples both inputs, which changed the architecture, so these cases are kept with the review's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR10
+     - Each large pair returned its channel charge to VIN and to its tap through different
+       networks, so the thresholds moved with the code and with VIN's source (50 or 200 ohm
+       moved every threshold by 70 to 124 mV).
+     - breaks function_typical, function_corners, ramp_codes, trim_error
+     - Sampled inputs in every slice: a CMOS switch and a 40 fF hold capacitor on each input,
+       opened before the comparators' CLK rises, so the kick stays on the slice's own hold
+       nodes. No series resistor. The pair is 8 um x 0.13 um.
+     - sine and ramp at tt, the trim bench, the slices' DC thresholds (aperture deck), the
+       front end with a shared VIN at every corner, the 50 to 200 ohm runs and a settled-node
+       bench in CI.
+     - Met at tt on the schematic: sine within 1 LSB, ramp 32 codes within 1 LSB, trim
+       residual 2.05 to 2.58 mV on ten samples, thresholds at code 1000 0.6 to 1.6 mV above
+       taps 1, 16 and 31. The first switch sizes moved the thresholds by up to 37 mV
+       (doc/failures/switch_injection.rst). The front end with a shared VIN at tt puts all 31
+       thresholds 0 to +4 mV from ideal (make frontend-check, see DR7); it has not been run
+       at the other corners, and the source-impedance runs and the settled-node bench have not
+       been run; the offset sigma is 7.7 to 9.0 mV against 6.5 mV. Open, on the pending list
+       (frontend).
+   * - DR11
+     - At ss_cold a small PMOS switch alone carries the low taps, so tracking is slow there and
+       the aperture spreads along the ladder.
+     - breaks sndr at ss_cold, the tracking and aperture budgets
+     - Switch at most 2 kohm over 0.65 to 1.05 V at ss_cold.
+     - The switch's on-resistance at ss_cold, aperture at both slow corners, a full-scale
+       falling step at ss_cold.
+     - Not met. The PMOS is 2 um, because a wider one moved the thresholds apart, so the switch
+       is 12.4 kohm at 0.65 V at ss_cold (3.2 kohm at 0.8 V, 1.36 kohm at 1.05 V). aperture
+       spreads 79 ps at tt, 192 ps at ss_hot and 273 ps at ss_cold, worst at tap 1, where the
+       switch is weakest; the full-scale step has not been run. Open, on the pending
+       list (frontend).
+   * - DR12
+     - The sampling edge was budgeted against CLK's midpoint, not against the switches' and the
+       foot's own thresholds, so at ff_hot the feet could start while the switches conduct.
+     - breaks the source and agreement budgets at ff_hot
+     - The far slice's last switch off at least 20 ps before CLK reaches the foot's threshold
+       at every corner. SMPB has its own chain with edges of at most 51 ps.
+     - The clkgen bench at all four corners prints both crossings at slices 1 and 31.
+     - Met on the schematic (``make clkgen``, every corner): 130, 221, 230 and 87 ps of margin
+       at tt, ss_hot, ss_cold and ff_hot, SMPB edges of 29 to 51 ps.
+   * - DR13
+     - ``make`` on a clean machine runs the 131-cycle sine with no progress, and its plot needs
+       packages that only .ci/run installs.
+     - defeats a new user
+     - One requirements file for ``make`` and .ci/run, and a short typical conversion with
+       progress.
+     - ``make`` on a clean clone with an empty HOME.
+     - Not built yet: ``make`` still runs the full sine. Open.
+

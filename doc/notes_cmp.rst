@@ -1,13 +1,19 @@
 Comparator slice (pf_cmp)
 =========================
 
-Each of the 31 taps has one pf_cmp: an NMOS-input double-tail dynamic comparator with its own
-offset trim. While CLK is low the reset PMOS devices pull both first-stage nodes (DIP, DIN) to
-VDD and the hold-down NMOS devices keep both outputs low. When CLK rises, the triode foot
-discharges the nodes through the input pair at a rate set by INP against INN, the latch tail
-turns on through CLKB, and the outputs split as soon as the faster node releases its hold-down
-device. OUTP goes high when INP is above INN. Both outputs return to zero when CLK falls, which
-the SR latch and the completion logic rely on.
+Each of the 31 taps has one pf_cmp. It samples both of its inputs and then makes one decision
+with an NMOS-input double-tail dynamic comparator that carries its own offset trim.
+
+While SMP is high and SMPB low, a CMOS switch on each input lets the hold capacitors (HP, HN)
+track VIN and the ladder tap. SMP falls just before CLK rises, so the slice evaluates what it
+held. The pair's kick then lands on the two hold nodes alike, which is common mode at the
+slice's threshold, and it never reaches VIN or the tap. While CLK is low the reset devices hold
+both first-stage nodes (DIP, DIN) at VDD and the hold-down devices keep both outputs low. When
+CLK rises, the triode foot discharges DIP and DIN through the pair at a rate set by HP against HN,
+and the latch tail turns on through CLKB. The latch starts once the faster node has fallen far
+enough that its hold-down device lets go, and OUTP goes high when INP was above INN. Both outputs
+return to zero when CLK falls, which the SR latch and the completion logic rely on. SMP rises
+again once the reset has refilled the first stage.
 
 .. list-table::
    :header-rows: 1
@@ -15,62 +21,137 @@ the SR latch and the completion logic rely on.
 
    * - Port
      - Function
-   * - INP, INN
-     - VIN and the ladder tap
+   * - INP
+     - VIN
+   * - INN
+     - the ladder tap
+   * - SMP, SMPB
+     - track while SMP is high, from pf_clkgen's sampling spine
    * - CLK, CLKB
-     - evaluate while CLK is high
+     - evaluate while CLK is high, from pf_clkgen's CLKC and CLKCB spine
    * - OUTP, OUTN
      - return-to-zero outputs
    * - TR3 to TR0
      - static trim code, offset binary, 1000 at mid-scale
+   * - VDD, VSS
+     - supply
    * - ballast
      - parameter, um2 of MIM on each first-stage node, set by tap group
 
 Sizes
 -----
 
-The input pair (32 um, L = 0.26 um, 8 fingers) sits at gm/ID 21.5 S/A at tap 1 at ss_cold,
-where the cmpdec run shows 0.21 V on the tail, so the pair stays out of weak inversion with a
-little margin to the 22 S/A bound. The length keeps the overlap charge that kicks the tap small.
-The foot is a 1 um device driven fully on, so it works in triode and the first-stage current
-changes little from tap 1 to tap 31. The reset devices (2 um) recharge a node in well under the
-reset half, and the latch and hold-down devices are near minimum to keep the output load small.
+All lengths are 0.13 um unless given. The cell's comments give the figures from the gm/ID
+tables in sizing/ behind each size.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 58
+
+   * - Device
+     - Size
+     - Reason
+   * - input switches
+     - NMOS 3 um, PMOS 2 um
+     - A larger PMOS moves the three thresholds apart (below). The on-resistance misses its budget.
+   * - hold capacitors
+     - 5.2 x 5.2 um (40 fF)
+     - 3.3 times the pair's 12 fF of gate, kT/C 0.51 mV at 110 C
+   * - input pair
+     - 8 um, 4 fingers
+     - offset, with the gate well under a third of the hold capacitor
+   * - foot
+     - 3 um, 3 fingers, in triode
+     - Tap 1 gets a 60 mV tail at tt, so its trim step still reaches 4.1 mV.
+   * - reset PMOS
+     - 1 um
+     - 0.11 mA at ss_cold refills a 50 fF node in about 0.5 ns of the 2 ns reset
+   * - hold-downs
+     - 2 um, 2 fingers
+     - hold the outputs until DIP and DIN are near their threshold (see Offset)
+   * - latch
+     - PMOS 2 um and NMOS 1 um at L = 0.26 um, tail 1 um
+     - four times the area of the first cut's latch, with a PMOS branch of about the same strength
+   * - trim units
+     - 1.14 x 1.15 um MIM (2.15 fF)
+     - the smallest legal MIM
+
+The first-stage nodes also carry 3 fF each of estimated wire until the slice is drawn.
 
 Trim
 ----
 
-The trim array is mirrored. Each first-stage node carries 1, 2, 4 and 8 MIM units
-(1.14 x 1.15 um, about 2.15 fF each); bit b switches its units on DIP and its complement
-switches the same weight on DIN, so both nodes always carry 15 units and the steps stay even over
-the code. Every unit is its own cap_cmim instance, but the units of one bit share their bottom
-plate and one NMOS switch with one finger a unit (bit 3 has 8 fingers of 0.3 um). Bit 0 uses two
-fingers of 0.15 um: an off unit still loads its node through the drain junction of its switch,
-and a lone 0.3 um finger has twice the drain area a unit of the shared switches. With one
-0.3 um finger the steps that switch bit 0 alone were about 10% smaller than the others (trimrange
-at tt, taps 1, 16 and 31: 4.14 to 4.52 mV against 4.56 to 4.94 mV).
+The trim array is mirrored. Each first-stage node carries 1, 2, 4 and 8 MIM units. Bit b
+switches its units on DIP and its complement switches the same weight on DIN, so the two nodes
+always carry the same total. Every unit is its own cap_cmim instance. The units of one bit share
+their bottom plate and one NMOS switch to VSS, with one finger a unit (bit 0 has two fingers of
+0.15 um, so every bit has the same drain area a unit). Each bottom plate also carries one unit to
+VSS for every unit to the first-stage node. A unit that is switched off then still loads its node
+with about half a unit in series, where a bare bottom plate left only its junction. One code
+step moves about one unit of capacitance between the nodes instead of 1.7, so the step comes
+down to 3.5 to 5 mV with a few um2 of ballast. On the first cut, which had no bottom-plate
+units, a 4.5 mV step at tt took about 20 and 31 um2 of ballast at taps 1 and 31 (about 60 fF a
+node), and cmpdec at tt then drew 245 and 284 fJ a decision.
 
-The step follows ID/gm, so a fixed ballast on both nodes sets it. The ballast is graded by tap
-group in netlist/gen_levels.py (3, 4, 5 and 5 um2 for taps 1 to 8, 9 to 16, 17 to 24 and 25 to
-31), which the slice benches read from netlist/pf_ballast.spice. With the triode foot the step
-rises only a little along the ladder. We centred the tt step at about 4.5 mV because the
-smallest step, at ss_cold, must still give 22 mV in seven steps.
+The step follows ID/gm, which rises along the ladder and with temperature, and the smallest step
+is at tap 1 at ss_cold. The up direction (1000 to 1111, seven steps) is the shorter reach. Two
+limits meet at each ballast group: its first tap must still reach 22 mV at ss_cold, and its last
+tap must step by no more than 5 mV at tt. So netlist/gen_levels.py gives the lowest group little
+more than the smallest MIM and ends it at tap 6. The slice benches read the values from
+netlist/pf_ballast.spice.
 
-Reference isolation
--------------------
+=========  ===============
+Taps       Ballast (um2)
+=========  ===============
+1 to 6     1.69
+7 to 16    4
+17 to 24   5.76
+25 to 31   6.25
+=========  ===============
 
-INN reaches its gate through 3.1 kohm of rppd (w = 0.5 um, l = 5.7 um), which is 31 times VIN's
-100 ohm source, the share of it that one slice sees. All 31 first stages kick their inputs at
-once, and with the tap wired straight to the gate VIN moved far more than the taps, so the
-whole converter read up to 11 LSB low. With the resistor both inputs take the kick alike. The
-slice benches drive INP through the same 3.1 kohm and a 31st of the VIN wire, as the trim bench
-does. doc/failures/kickback.rst has the runs.
+At code 1000, DIP carries one unit on and one off more than DIN, which put the threshold half a
+step above the tap. DIN carries one more off unit (a unit, its bottom-plate unit and a held-off
+switch), so code 1000 sits at the centre and the reach is about seven and a half steps each way.
+The threshold at 1000 came down from 2.9 to 4.4 mV above taps 1, 16 and 31 to 0.6 to 1.6 mV (tt).
+
+Offset
+------
+
+The slice's offset is set by the pair and by the latch with its hold-downs. The first cut had
+0.5 um hold-downs and a 1 um PMOS and 0.5 um NMOS latch at L = 0.13 um. It read an offset sigma
+of 12.9, 13.5 and 15.8 mV at taps 1, 16 and 31 (offset probe, 30 samples). Runs with the
+mismatch left on only one group of devices (mm_ok = 0 on the others, 20 samples, with the
+present trim array and foot) put 10 to 16 mV of that on the latch and hold-downs. The hold-downs
+let the latch go while DIP and DIN had fallen only a little, so the first stage had little gain
+by then. Wider hold-downs keep the outputs low until the nodes are close to their threshold. A
+wider latch core lets them go earlier again, and in the same runs it made the offset worse, so
+the latch devices are long instead, which gives the area without the extra current. The cost
+is 0.06 to 0.17 ns of decision and about 30 fJ a decision at tt.
+
+With the present sizes the same runs give the following sigma at taps 1, 16 and 31.
+
+=====================================  =====================
+Mismatch on                            Sigma (mV)
+=====================================  =====================
+pair only                              7.4, 5.6, 6.0
+latch and hold-downs only              2.7, 4.2, 4.7
+input switches only                    0.4, 0.6, 1.2
+every device (30 samples)              9.0, 8.2, 7.7
+=====================================  =====================
+
+The three DC thresholds at mid-scale trim must also stay within about 5 mV of each other at tt.
+With a PMOS switch of 8 um in place of 2 um, the offset probe on the first cut read
+-2, -17 and -37 mV from taps 1, 16 and 31. The switch's charge at turn-off lands on VIN's side, a high
+impedance at that time scale, far more than on the decoupled tap.
 
 Results
 -------
 
-All figures are from the schematic (with 3 fF of estimated wire on each first-stage node),
-each run as ``signoff sim CONFIG BENCH --corner CORNER`` on a development configuration that
-holds the project's cells and the benches named below, after the reference isolation was added.
+All figures are from the schematic, each from one ``signoff sim`` run of the named bench on a
+development configuration that holds pf_ladder, pf_cmp, pf_srlatch, pf_clkgen and the benches.
+trimedge is a copy of the trimrange deck on taps 6, 7, 8, 9, 17, 24 and 25. The offset probe is a
+copy of the aperture deck's DC threshold search on taps 1, 16 and 31 at code 1000, and the switch
+probe holds 10 mV across the input switch at DC.
 
 .. list-table::
    :header-rows: 1
@@ -82,88 +163,80 @@ holds the project's cells and the benches named below, after the reference isola
      - ss_cold
      - ff_hot
    * - trim reach, smaller direction, taps 1, 16, 31 (trimrange range_mv)
-     - 39.7 mV
-     - 41.9 mV
-     - 30.8 mV
-     - 43.7 mV
-   * - trim step, taps 1, 16, 31 (trimrange tapK_stepN_mv)
-     - 5.27 to 7.23 mV
-     - 5.59 to 6.86 mV
-     - 4.09 to 5.55 mV
-     - 5.55 to 8.12 mV
+     - 29.3 mV
+     - 30.0 mV
+     - 22.5 mV
+     - 32.6 mV
+   * - trim reach, smaller direction, taps 6 to 9, 17, 24, 25 (trimedge)
+     - 30.6 mV
+     -
+     - 24.2 mV
+     -
+   * - trim step, taps 1, 16, 31 (trimrange step_min_mv, step_max_mv)
+     - 3.81 to 4.89 mV
+     - 3.91 to 4.70 mV
+     - 2.88 to 3.95 mV
+     - 4.14 to 5.59 mV
+   * - trim step, taps 6 to 9, 17, 24, 25 (trimedge)
+     - 4.09 to 4.89 mV
+     -
+     - 3.25 to 3.95 mV
+     -
+   * - threshold at code 1000 from taps 1, 16, 31 (trimrange tapK_offset1000_mv)
+     - 0.6, 1.1, 1.6 mV
+     - 0.0, 0.2, 0.2 mV
+     - -0.2, -0.2, -0.5 mV
+     - 2.9, 1.8, 1.8 mV
    * - decision at 6.25 mV, worst of taps 1 and 31 (cmpdec decision_ns)
+     - 0.52 ns
+     - 0.81 ns
+     - 0.83 ns
+     - 0.45 ns
+   * - wrong decisions (cmpdec wrong_decisions)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - energy a decision, taps 1 and 31 (cmpdec energy_tap1_fj, energy_tap31_fj)
+     - 187, 201 fJ
+     - 150, 170 fJ
+     - 152, 164 fJ
+     - 229, 246 fJ
+   * - DC threshold from taps 1, 16, 31 at code 1000 (offset probe)
+     - +0.6, +1.2, +1.6 mV
      -
-     - 0.61 ns
-     - 0.55 ns
-     -
-   * - energy a decision, tap 1 and tap 31 (cmpdec energy_tap1_fj, energy_tap31_fj)
-     -
-     - 215, 280 fJ
-     - 200, 269 fJ
-     -
-   * - aperture delay, taps 1, 16, 31 (aperture aperture_tapK_ps)
-     -
-     - 128, 103, 86 ps
      -
      -
-   * - aperture spread (aperture aperture_spread_ps)
+   * - switch on-resistance at 0.65, 0.8 and 1.05 V (switch probe)
      -
-     - 42.5 ps
+     -
+     - 12.4, 3.2, 1.36 kohm
+     -
+   * - offset sigma, taps 1, 16, 31, 30 samples (offset probe, ``--samples 30``)
+     - 9.0, 8.2, 7.7 mV
+     -
      -
      -
 
-The steps are now above the 5 mV aimed for, because the ballast was graded before the reference
-isolation was added, and the ballast has not been graded again. The figures below this point were
-taken before the isolation was added (cmpdec and trimrange with INP on 100 ohm).
-
-The trim steps at tt were also run on taps 8, 17 and 24 with a copy of the trimrange deck
-(4.38 to 4.84 mV), since taps 8 and 24 carry the largest step of their groups. The reach is
-smallest at ss_cold (24.5 mV up at tap 1). At code 1000 the threshold sits 4.2, 0.1 and 5.1 mV
-above taps 1, 16 and 31 at tt (trimrange tapK_offset1000_mv), and the trim takes this up.
-
-Two figures miss their design targets. The energy a decision is 263 to 350 fJ at tt against
-200 fJ. A cmpdec run at ss_hot with the latch tail held off still drew 180 and 253 fJ, so most
-of it is the first stage. The part that grows with the tap voltage is most likely the charge on
-the tail node and the input pair's channel, which swing further at tap 31.
-
-The regeneration time constant is about 130 ps at ss_hot against 50 ps. It was taken from a
-copy of the cmpdec deck that first bisects each slice's threshold and then holds the input 0.5 to
-8 mV to either side of it. The decision time grows by 81 to 96 ps for each halving of the
-overdrive, the same on both sides, which is a time constant of 117 to 139 ps. The latch devices
-are small against the SR latch input and the wire on each output. Wider latches were tried in the
-same deck and in cmpdec:
-
-.. list-table::
-   :header-rows: 1
-   :widths: 28 18 18 18 18
-
-   * - Latch (tail and PMOS, NMOS)
-     - ps a halving, ss_hot
-     - decision ss_hot
-     - decision tt
-     - energy tt, tap 1 and 31
-   * - 1 um, 0.5 um (this netlist)
-     - 81 to 96
-     - 0.68 ns
-     - 0.50 ns
-     - 263, 350 fJ
-   * - 2 um, 1 um
-     - 53 to 59
-     - 0.47 ns
-     - 0.34 ns
-     - 285, 371 fJ
-   * - 4 um, 2 um
-     - 42 to 43
-     - 0.36 ns
-     - 0.24 ns
-     - 309, 395 fJ
-
-Even the widest latch stays above 50 ps (about 62 ps), and the energy is already over its
-target, so the latch is unchanged. Halving the hold-down devices made no difference. The energy
-bears on the power row and the time constant on how often a decision is late.
+The mismatch samples are signoff's fixed seeds at tt, with every device of the deck drawn,
+ladder and clock generator included. Their mean threshold sat 3.8 to 4.7 mV above the tap,
+before the centring unit (Trim) took about half a step off it. The offset sigma and the
+trimedge rows were run before the centring unit; every other row after it.
+The odd steps, where bit 0 switches alone, are 1 to 9% larger than the even ones at tt (taps 1
+to 31). A single 0.3 um finger for bit 0 made them 4 to 6% smaller instead, so it stays at two.
 
 Open
 ----
 
-The slice is not drawn yet, so every figure above is schematic. The regeneration time constant
-has no bench of its own in the project configuration.
+- The offset sigma is 7.7 to 9.0 mV against 6.5 mV. The pair alone gives about 6 to 7 mV, so a
+  larger or longer pair (with a larger hold capacitor) is needed to meet it.
+- The input switch is 12.4 kohm at 0.65 V at ss_cold against 2 kohm. The PMOS alone carries the
+  low taps there, and a wider PMOS moves the thresholds apart (Offset).
+- The energy at tt is 201 fJ at tap 31, just over its 200 fJ target, and 246 fJ at ff_hot
+  (1.32 V).
+- The aperture bench at tt puts the sampling instants 485, 444 and 410 ps before the CLK edge
+  at taps 1, 16 and 31, a spread of 79 ps against 20 ps, from the switches' on-resistance along
+  the ladder. At the slow corners, where the spread is budgeted, it gives 729, 597 and 547 ps
+  at ss_hot (spread 192 ps) and 798, 584 and 528 ps at ss_cold (spread 273 ps): tap 1 lags
+  most, as its switch is the weakest, so the spread follows the on-resistance at 0.65 V.
+- The slice is not drawn yet, so every figure above is schematic.

@@ -62,21 +62,32 @@ first conversion follows the power-up and is not counted.
    * - 3.1 kohm from tap to gate, 40 fF taps
      - 17, 0, 17, 26, 14, 21, 5
 
-Fix
----
+Reference isolation
+-------------------
 
-Each slice now reaches its tap through 3.1 kohm of rppd in pf_cmp, which is the share of VIN's
-source that the slice sees, so the kick lands alike on INP and INN and cancels in the pair. The
-tap capacitors are cut from 150 fF to 45 fF, so that the ladder as a whole takes the kick as VIN
-does. The slice benches (cmpdec, trimrange, aperture, trim) now drive INP through that same share,
-31 x 100 ohm with a 31st of the VIN wire. A fixed share of the source is a condition of use:
-the converter expects VIN through 100 ohm, and a much stiffer or softer source moves every
-threshold.
+The second design gave each slice 3.1 kohm of rppd from its tap to its gate, the share of VIN's
+source that one slice sees, so that the kick landed alike on INP and INN and cancelled in the
+pair. The tap capacitors were cut from 150 fF to 45 fF, so that the ladder as a whole took the
+kick as VIN did, and the slice benches drove INP through the same share (31 x 100 ohm with a
+31st of the VIN wire). A fixed source impedance thus became a condition of use.
 
-The fix is partial. The kick on VIN depends on how many comparators have VIN above their tap,
+That fix was partial. The kick on VIN depends on how many comparators have VIN above their tap,
 while each slice's reference network is matched to one fixed share. The front end with a shared
-VIN (``make frontend-check`` at tt, VIN rising 1 mV a conversion, mid-scale trim) puts the
+VIN (``make frontend-check`` at tt, VIN rising 1 mV a conversion, mid-scale trim) put the
 thresholds +9 mV from ideal at tap 1, -11 mV at tap 11, 0 at tap 21 and +38 mV at tap 31, so
-the top codes come late and code 31 is missing from the ramp. The sine at tt reads within 3 LSB.
-A kick that does not depend on the code (a preamplifier, or a sampled input) would change the
-architecture, and is left for its own review.
+the top codes came late and code 31 was missing from the ramp. The sine at tt read within 3 LSB,
+and a source of 50 or 200 ohm moved every threshold by 5.6 to 9.9 LSB.
+
+Sampled inputs
+--------------
+
+The third attempt keeps the kick off VIN and the ladder altogether. Each slice now samples both of
+its inputs onto its own 40 fF hold capacitors through CMOS switches, which open just before the
+comparators' CLK rises, and the pair evaluates what it holds. The kick lands on the slice's two
+hold nodes, alike at its threshold, and the pair rejects it as common mode. The 3.1 kohm resistor
+is gone, and the taps keep their 45 fF. The switches themselves first moved the thresholds
+(doc/failures/switch_injection.rst). With the final sizes and the centring unit of
+doc/notes_cmp.rst the slices' thresholds at code 1000 sit 0.6 to 1.6 mV above taps 1, 16 and 31
+at tt (trimrange), and the whole converter's
+results are in the README. The front end with a shared VIN (``make frontend-check`` at tt, as
+above) now puts all 31 thresholds 0 to +4 mV from ideal, where it read -11 to +38 mV before.

@@ -9,17 +9,20 @@ The technique follows M. A. Bellavin, D. O. Budanov and A. S. Korotkov, "A Bubbl
 Correction in a Modified ROM Thermometer-to-Binary Encoder" (translated title), Sections III to V.
 
 Every block is a hand-written SPICE subcircuit on the kit's 1.2 V devices, sized from the gm/ID
-and delay tables in sizing/. Nothing is drawn yet, so every figure below is from the schematic.
+and delay tables in sizing/. Each comparator slice samples VIN and its ladder tap onto its own hold
+capacitors before it evaluates, so the comparators' kick never reaches VIN or the ladder. Nothing
+is drawn yet, so every figure below is from the schematic.
 
 ```
  VIN ─┬───────────┬──── ... ───┐
       │           │            │
     ┌─┴─┐       ┌─┴─┐        ┌─┴─┐   P/N    ┌─────────┐  T   ┌────────┐  Y   ┌─────┐  Z   ┌─────┐  B  ┌─────┐
-    │cmp│ ...   │cmp│  ...   │cmp│ ───────► │ SR x31  │ ───► │corr x15│ ───► │ a·b̄ │ ───► │ ROM │ ──► │ reg │ ──► D[4:0]
-    └─┬─┘       └─┬─┘        └─┬─┘          │ +filter │      │odd x16 │      │ x31 │      │5 BL │     └─────┘
-  tap1│ rppd ladder│tap k  tap31│           └────┬────┘      └───▲────┘      └─────┘      └──▲──┘
-VREFN ┴────────────┴──── ... ───┴ VREFP          │ DONE         DIR                  EVAL, PRE │
- CLK ──► pf_clkgen ──► CLKC/CLKCB to 31 comparators, CK ──► pf_evaltime ─────────────────────┘
+    │S/H│ ...   │S/H│  ...   │S/H│ ───────► │ SR x31  │ ───► │corr x15│ ───► │ a·b̄ │ ───► │ ROM │ ──► │ reg │ ──► D[4:0]
+    │cmp│       │cmp│        │cmp│          │ +filter │      │odd x16 │      │ x31 │      │5 BL │     └─────┘
+    └─┬─┘       └─┬─┘        └─┬─┘          └────┬────┘      └───▲────┘      └─────┘      └──▲──┘
+  tap1│ rppd ladder│tap k  tap31│                │ DONE         DIR                  EVAL, PRE │
+VREFN ┴────────────┴──── ... ───┴ VREFP          └──────────────► pf_evaltime ─────────────────┘
+ CLK ──► pf_clkgen ──► SMP/SMPB (sampling) and CLKC/CLKCB (evaluate) to 31 slices, CK to the register and pf_evaltime
  TRIM[123:0] ──► 4 bits per comparator, static
 ```
 
@@ -28,7 +31,7 @@ VREFN ┴────────────┴──── ... ───┴ VR
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.2 V (1.08 to 1.32 V) |
-| VIN | input | 0.65 to 1.05 V, from a 100 ohm source (each slice's reference network is matched to it) |
+| VIN | input | 0.65 to 1.05 V, from a 100 ohm source |
 | VREFP, VREFN | input | ladder references, 1.05 V and 0.65 V |
 | CLK | input | 250 MHz, 50% duty |
 | DIR | input | slope direction, 1 for a rising input |
@@ -39,7 +42,10 @@ VREFN ┴────────────┴──── ... ───┴ VR
 ## Results
 
 Every figure is from the schematic, simulated with `signoff sim` of the named bench at the named
-corner, and each was printed again by the whole `signoff run` of CI (SIGNOFF OPEN). Rows not yet met are on the pending list, signoff/pending, with their figures.
+corner, and each was printed again by the whole `signoff run` of CI (SIGNOFF OPEN), except the
+ramp500 figure at tt, a corner that CI does not run for that row. Rows not yet met are on the
+pending list, signoff/pending, with their reasons. A whole CI run takes about 51 minutes on
+8 cores and 230 to 248 minutes of CPU (doc/cpu_time.rst).
 
 | Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
@@ -47,23 +53,26 @@ corner, and each was printed again by the whole `signoff run` of CI (SIGNOFF OPE
 | bubble_eval_order (own) | 0 | 0 at every corner | bubble, all four | met |
 | encoder_delay | 1.2 ns | 1.054 ns | encdelay, ss_hot | met |
 | late_decision_union (own) | 0 | 0 | encdelay, ss_hot | met |
-| comparator_decision | 1.2 ns | 0.61 ns, 0.55 ns | cmpdec, ss_hot, ss_cold | met |
-| trim_range | 20 mV | 30.8 to 43.7 mV | trimrange, all four | met |
-| power | 4 mW | 3.05 mW | power, tt | met |
-| function_typical | 1 LSB | 3 LSB | sine, tt | not met |
-| function_corners | 1 LSB | 2 to 3 LSB | ramp, all four | not met |
-| ramp_codes | 32 | 30 to 31 | ramp, all four | not met |
-| trim_error | 3.75 mV | 8.5 to 48.0 mV (10 samples) | trim, tt | not met |
-| trim_error_before (stretch) | none | 54.7 to 94.2 mV (10 samples) | trim, tt | printed |
+| comparator_decision | 1.2 ns | 0.81 ns, 0.83 ns | cmpdec, ss_hot, ss_cold | met |
+| trim_range | 20 mV | 22.5 to 32.6 mV | trimrange, all four | met |
+| power | 4 mW | 3.10 mW | power, tt | met |
+| function_typical | 1 LSB | 1 LSB (fitted delay 0.22 ns) | sine, tt | met |
+| function_corners | 1 LSB | 1 LSB at every corner | ramp, all four | met |
+| ramp_codes | 32 | 32 at every corner | ramp, all four | met |
+| trim_error | 3.75 mV | 2.58 mV worst of 10 samples | trim, tt | met |
+| trim_error_before (stretch) | none | 12.8 to 25.2 mV (10 samples) | trim, tt | printed |
 | encoder_delay_fast (stretch) | 0.8 ns | 1.054 ns | encdelay, ss_hot | not met |
-| ramp_500 (stretch) | 32 | 7 | ramp500, ss_hot, ss_cold | not met |
+| ramp_500 (stretch) | 32 | 1 at ss_hot; none read at ss_cold (D0 between levels when read); 32 at tt | ramp500, ss_hot and ss_cold in CI, tt alone | not met |
 | sndr, model_agreement | 28 dB, 0.15 LSB | no model yet | | not built |
 | tracker rows | | no tracker yet | | not built |
 
-The converter's codes still move with the comparators' kick on VIN and the ladder, which is the
-main open item (doc/failures/kickback.rst). With a shared VIN (`make frontend-check`, tt, mid-scale
-trim) the thresholds lie from 11 mV below to 38 mV above ideal, worst at the top of the ladder. The comparator slice is not drawn yet, so no figure
-comes from an extracted layout.
+The sampled front end meets its rows at tt, but some of its own budgets are still open at the
+slow corners (signoff/pending, row frontend). The input switch is 12.4 kohm at 0.65 V at ss_cold
+against 2 kohm, because a wider PMOS switch moved the thresholds by up to 37 mV
+(doc/failures/switch_injection.rst), and the aperture spread (aperture bench) is 79 ps at tt,
+192 ps at ss_hot and 273 ps at ss_cold against 20 ps. With a shared VIN the front end puts all
+31 thresholds 0 to +4 mV from ideal at tt (`make frontend-check`, mid-scale trim). The
+comparator slice is not drawn yet, so no figure comes from an extracted layout.
 
 ## Commands
 
@@ -77,10 +86,11 @@ then signs off.
 Sign-off needs `signoff`, which is installed on the build machine. `signoff run
 signoff/pemroflash.toml` runs every bench at every corner of the specification. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, signoff/pending, which CI prints.
+list, signoff/pending, which CI prints. The figures above were made with ngspice-45 and
+signoff 1.6c on the IHP SG13G2 kit installed under $PDK_ROOT.
 
 Other targets: `make sizing` sweeps the gm/ID and delay tables, `make aperture` runs the aperture
-bench at both slow corners, `make clkgen` the clock spine's skew and power at tt,
+bench at both slow corners, `make clkgen` the clock spines' sampling edge, skew and power at every corner,
 `make frontend-check` the front end against the slice benches, `make netlists` types out the generated netlists and decks.
 
 ## Layout of the repository
