@@ -151,3 +151,50 @@ minutes of CPU (user 14848 s, system 29 s); the spec group took 2791 s and the f
 minutes into the run, after the ramps and the trim samples had taken the cores, and ended the
 spec group. On a 2-core machine the same work would need at least 115 to 124 minutes, at or
 over the 120 allowed; cutting it is open (the ramps and the trim samples are two thirds of it).
+
+A clean-clone run on a slower machine (8 cores of an AMD EPYC at 2.0 GHz), at the commit that
+copies the slice's locked limits and before the bench minutes were raised, ended SIGNOFF FAIL
+after 70.2 minutes and 365 minutes of CPU (user 21869 s, system 42 s): all four trimrange runs
+reached their 5-minute time-out, so trim_range gave no figure. Every other row gave the same
+verdict as before. Its run times, from each run folder's first and last file, were about 1.4
+times those above:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Bench
+     - Corners or samples
+     - Time each
+   * - ramp
+     - tt, ss_hot, ss_cold, ff_hot
+     - 30.2, 27.1, 34.7, 35.7 min
+   * - sine
+     - tt
+     - 29.6 min
+   * - trim
+     - ten samples at tt
+     - 484 to 678 s (95 min in all)
+   * - bubble
+     - four corners
+     - 424 to 525 s
+   * - ramp500
+     - ss_hot, ss_cold
+     - 512, 531 s
+   * - power
+     - tt
+     - 563 s
+   * - encdelay
+     - ss_hot
+     - 341 s
+   * - trimrange
+     - four corners
+     - over 300 s (time-out)
+   * - cmpdec
+     - ss_hot, ss_cold
+     - 31, 26 s
+
+The benches' minutes in signoff/pemroflash.toml were then set at about twice the longest of
+these runs: bubble 20, encdelay 15, trimrange 12, trim 25 a sample, ramp and sine 75, with
+power (20), ramp500 (30) and cmpdec (3) left as they were. The minutes are time-outs that end a
+run which hangs; no limit of the specification moved with them.
