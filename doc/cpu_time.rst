@@ -198,3 +198,11 @@ The benches' minutes in signoff/pemroflash.toml were then set at about twice the
 these runs: bubble 20, encdelay 15, trimrange 12, trim 25 a sample, ramp and sine 75, with
 power (20), ramp500 (30) and cmpdec (3) left as they were. The minutes are time-outs that end a
 run which hangs; no limit of the specification moved with them.
+
+With those minutes, a clean-clone run on the same slower machine, at the commit that set them,
+ended SIGNOFF OPEN after 67.3 minutes and 361 minutes of CPU (user 21627 s, system 39 s); the
+spec group took 3680 s and the faults 354 s, and every figure matched the runs above (trim_range
+22.5 mV worst, at ss_cold). Its runs took: ramp 30.4 to 33.2 min, sine 27.5 min, trim 476 to
+715 s a sample (100 min in all), bubble 434 to 511 s, power 510 s, ramp500 466 and 501 s,
+encdelay 326 s, trimrange 315 to 362 s, cmpdec 26 and 31 s. At this machine's speed the same
+work on 2 cores would take about 180 minutes, over the 120 allowed; the cut is still open.

@@ -44,8 +44,8 @@ VREFN ┴────────────┴──── ... ───┴ VR
 Every figure is from the schematic, simulated with `signoff sim` of the named bench at the named
 corner, and each was printed again by the whole `signoff run` of CI (SIGNOFF OPEN), except the
 ramp500 figure at tt, a corner that CI does not run for that row. Rows not yet met are on the
-pending list, signoff/pending, with their reasons. A whole CI run takes about 51 minutes on
-8 cores and 230 to 248 minutes of CPU (doc/cpu_time.rst).
+pending list, signoff/pending, with their reasons. A whole CI run takes 51 to 67 minutes on
+8 cores and 230 to 361 minutes of CPU, depending on the machine (doc/cpu_time.rst).
 
 | Row | Limit | Figure | Bench and corner | Status |
 |---|---|---|---|---|
