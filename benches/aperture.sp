@@ -1,6 +1,6 @@
 pf_cmp aperture delay on 118 mV/ns ramps, taps 1, 16 and 31 on the loaded ladder
 .include $ROOT/netlist/pf_ballast.spice
-.include $ROOT/benches/pf_slicebed.spice
+.include $ROOT/netlist/pf_slicebed.spice
 
 .param runit={1597/32}
 .param vtap1={vrefn+(vrefp-vrefn)*(10+runit)/(20+32*runit)}

@@ -1,6 +1,6 @@
 pf_cmp decision time at 6.25 mV overdrive, taps 1 and 31, mid-scale trim
 .include $ROOT/netlist/pf_ballast.spice
-.include $ROOT/benches/pf_slicebed.spice
+.include $ROOT/netlist/pf_slicebed.spice
 
 .param period=4n overdrive=6.25m
 * tap voltages of the 1.597 kohm ladder between the two 10 ohm reference feeds

@@ -44,7 +44,7 @@ SOURCE_OHMS = SLICES * 100
 REFERENCE_OHMS = 10
 
 # clock generator with the converter's spine wires; every slice is in the deck
-SLICE_BED = HERE / "pf_slicebed.spice"
+SLICE_BED = HERE.parent / "netlist" / "pf_slicebed.spice"
 
 # Singular-matrix warnings during gmin stepping are recovered by ngspice and are not failures.
 ERROR_LINE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)",

@@ -17,7 +17,7 @@ Trim search
 
 benches/trim.py is the trim bench. It runs as a signoff command and builds one deck with the
 ladder, the clock input buffer (sg13g2_buf_4), pf_clkgen with the converter's spine and sampling
-wire loads (benches/pf_slicebed.spice) and all 31 pf_cmp slices, each loaded by its pf_srlatch. Every slice has its own input source of 31 x 100 ohm with a 31st of the VIN wire
+wire loads (netlist/pf_slicebed.spice, typed out by netlist/gen_levels.py) and all 31 pf_cmp slices, each loaded by its pf_srlatch. Every slice has its own input source of 31 x 100 ohm with a 31st of the VIN wire
 load, so that it sees its share of the converter's kick on VIN. All slices are in one deck
 because each comparator must draw its own mismatch. One ngspice process stays open, and each
 round sets every slice's input and trim code with ``alter``, runs one sample and evaluation from
