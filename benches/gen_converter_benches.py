@@ -41,12 +41,41 @@ POWER = """
 .meas tran power_mw param='-(vdd*supply + vrefp*upper + vrefn*lower)*1e3'
 """
 
+# A short run prints one line a cycle from a breakpoint at each clock edge. A breakpoint holds
+# once its condition is true, so each is deleted before the next is set. The line is printed by
+# the shell, whose output reaches the log at once, where ngspice's own lines arrive in blocks.
+# The control block takes no parameters, so the edges are written out in ns.
+def progress_record(period_ns, cycles):
+    steps = [f"stop when time > {1 + period_ns}n", "run"]
+    for cycle in range(1, cycles + 1):
+        steps += [f"shell echo cycle {cycle} of {cycles}", "delete all"]
+        if cycle < cycles:
+            steps.append(f"stop when time > {1 + (cycle + 1) * period_ns}n")
+        steps.append("resume")
+    steps = "\n".join(steps)
+    return f"""
+.control
+save {RECORDED}
+{steps}
+linearize {RECORDED}
+set wr_singlescale
+set wr_vecnames
+wrdata record.txt {RECORDED}
+quit
+.endc
+"""
+
+
 DECKS = {
     "sine": ("pemroflash sine, -0.5 dBFS at 51/128 of 250 MS/s, 128 conversions", 4, 130, SINE, RECORD),
     "ramp": ("pemroflash ramp, 128 conversions at 250 MS/s over 0.6375 to 1.0625 V", 4, 130, RAMP, RECORD),
     "ramp500": ("pemroflash ramp500, 64 conversions at 500 MS/s over 0.6375 to 1.0625 V", 2, 66, RAMP,
                 RECORD),
     "power": ("pemroflash power, 32 conversions of the sine at 250 MS/s", 4, 34, SINE, POWER),
+    "quick": ("pemroflash quick look, 20 conversions of the sine at 250 MS/s", 4, 22, SINE,
+              progress_record(4, 22)),
+    "ramp16": ("pemroflash short ramp, 16 conversions at 250 MS/s over 0.6375 to 1.0625 V", 4, 18, RAMP,
+               RECORD),
 }
 
 
