@@ -81,6 +81,6 @@ crossings: $(CROSSING_RUNS)
 build/crossings/%/done: | netlists
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
-	    --out $(dir $@) > $(dir $@)../$*.log 2>&1 || { cat $(dir $@)../$*.log; exit 1; }
-	cat $(dir $@)../$*.log
+	    --out $(dir $@) > build/crossings/$*.log 2>&1 || { cat build/crossings/$*.log; exit 1; }
+	cat build/crossings/$*.log
 	touch $@
