@@ -127,3 +127,30 @@ def error_at_delay(time, vin, edges, codes, vrefn, delay_ns):
     kept = np.asarray(codes)[DROPPED:]
     level = np.interp(np.asarray(edges)[DROPPED - 1:-1] + delay_ns * 1e-9, time, vin)
     return int(np.max(np.abs(kept - ideal_codes(level, vrefn))))
+
+
+def worst_over_window(time, vin, edges, codes, vrefn, window_ns=WINDOW_NS, step_ns=STEP_NS):
+    """Worst code error over every sampling delay in the window, for records too short to fit one.
+
+    A ramp of two codes a conversion moves under a quarter LSB between neighbouring delays, so
+    its fit is decided by the tie-break alone. The largest error found anywhere in the window
+    is kept instead.
+    """
+    codes = np.asarray(codes)
+    edges = np.asarray(edges)
+    if len(codes) != len(edges):
+        raise RecordError("codes and edges differ in length")
+    if np.any((codes < 0) | (codes >= CODES)):
+        raise RecordError("code out of range")
+    kept = codes[DROPPED:]
+    if len(kept) < 4:
+        raise RecordError("too few conversions")
+    delays = np.arange(window_ns[0], window_ns[1] + step_ns / 2, step_ns)
+    if edges[-2] + delays[-1] * 1e-9 > time[-1]:
+        raise RecordError("record ends before the last sample")
+    errors = [error_at_delay(time, vin, edges, codes, vrefn, delay) for delay in delays]
+    return {
+        "max_error_lsb": int(max(errors)),
+        "codes_present": int(len(np.unique(kept))),
+        "conversions": int(len(kept)),
+    }

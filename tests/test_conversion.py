@@ -8,7 +8,7 @@ import pytest
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, ROOT)
 from measure.conversion import (RecordError, error_at_delay, evaluate, ideal_codes,  # noqa: E402
-                                read_codes, read_record)
+                                read_codes, read_record, worst_over_window)
 
 CASES = os.path.join(ROOT, "tests", "cases")
 PERIOD = 4e-9
@@ -141,3 +141,36 @@ def test_post_script_exits_non_zero_without_record(tmp_path):
                              "--period", "4e-9"], env=env, capture_output=True, text=True)
     assert result.returncode != 0
     assert "max_error_lsb" not in result.stdout
+
+
+def short_ramp(time):
+    return 0.6375 + (1.0625 - 0.6375) * time / (18 * PERIOD)
+
+
+def test_short_ramp_takes_worst_over_window():
+    time, vin, edges, codes = quantise(short_ramp, 0.25, cycles=18)
+    figures = worst_over_window(time, vin, edges, codes, VREFN)
+    assert figures["codes_present"] == 16
+    assert figures["max_error_lsb"] <= 1
+    assert figures["max_error_lsb"] >= error_at_delay(time, vin, edges, codes, VREFN, 0.25)
+
+
+def test_short_ramp_worst_in_either_order():
+    time, vin, edges, codes = quantise(short_ramp, 0.25, cycles=18)
+    for first, second in ((5, 12), (12, 5)):
+        bad = codes.copy()
+        bad[first] = min(bad[first] + 1, 31)
+        bad[second] = max(bad[second] - 4, 0)
+        assert worst_over_window(time, vin, edges, bad, VREFN)["max_error_lsb"] >= 4
+        assert worst_over_window(time, vin, edges, bad, VREFN)["max_error_lsb"] <= 5
+
+
+def test_short_ramp_one_cycle_shift_is_seen():
+    time, vin, edges, codes = quantise(short_ramp, 0.25, cycles=18, latency=2)
+    assert worst_over_window(time, vin, edges, codes, VREFN)["max_error_lsb"] >= 2
+
+
+def test_short_ramp_too_few_conversions_fails():
+    time, vin, edges, codes = quantise(short_ramp, 0.25, cycles=5)
+    with pytest.raises(RecordError, match="too few"):
+        worst_over_window(time, vin, edges, codes, VREFN)
