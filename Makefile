@@ -4,7 +4,7 @@ SWEEPS := benches/sweeps.toml
 PYTHON ?= python3
 RUNS := build/signoff
 
-.PHONY: all netlists test sizing aperture clkgen frontend-check tt clean
+.PHONY: all netlists test sizing aperture clkgen frontend-check layout tt clean
 
 # typical conversion on the embedded default stimulus (sine at tt)
 all: netlists
@@ -36,6 +36,11 @@ clkgen:
 
 clean:
 	rm -rf build
+
+# drawn comparator slices, one for each ballast group, and a picture of the last
+layout:
+	for tap in 1 7 17 25; do $(PYTHON) layout/pf_cmp.py $$tap --out build/layout || exit 1; done
+	$(PYTHON) layout/plot.py build/layout/pf_cmp_t25.gds doc/layout_pf_cmp.png
 
 # front end with a shared VIN, thresholds against the slice benches
 frontend-check: netlists

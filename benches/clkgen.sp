@@ -111,78 +111,78 @@ rsbr4 sbr3 sbr4 {rsseg}
 csbr4 sbr4 0 {csseg}
 
 * comparators along the spine
-xcmp1 inp1 inn1 sl4 sbl4 cl4 bl4 p1 n1 high low low low vdd 0 pf_cmp
+xcmp1 inp1 inn1 sl4 sbl4 cl4 bl4 p1 n1 high low low low vdd 0 pf_cmp_t7
 xlat1 p1 n1 t1 tb1 done1 vdd 0 pf_srlatch
-xcmp2 inp inn sl4 sbl4 cl4 bl4 p2 n2 high low low low vdd 0 pf_cmp
+xcmp2 inp inn sl4 sbl4 cl4 bl4 p2 n2 high low low low vdd 0 pf_cmp_t7
 xlat2 p2 n2 t2 tb2 done2 vdd 0 pf_srlatch
-xcmp3 inp inn sl4 sbl4 cl4 bl4 p3 n3 high low low low vdd 0 pf_cmp
+xcmp3 inp inn sl4 sbl4 cl4 bl4 p3 n3 high low low low vdd 0 pf_cmp_t7
 xlat3 p3 n3 t3 tb3 done3 vdd 0 pf_srlatch
-xcmp4 inp inn sl3 sbl3 cl3 bl3 p4 n4 high low low low vdd 0 pf_cmp
+xcmp4 inp inn sl3 sbl3 cl3 bl3 p4 n4 high low low low vdd 0 pf_cmp_t7
 xlat4 p4 n4 t4 tb4 done4 vdd 0 pf_srlatch
-xcmp5 inp inn sl3 sbl3 cl3 bl3 p5 n5 high low low low vdd 0 pf_cmp
+xcmp5 inp inn sl3 sbl3 cl3 bl3 p5 n5 high low low low vdd 0 pf_cmp_t7
 xlat5 p5 n5 t5 tb5 done5 vdd 0 pf_srlatch
-xcmp6 inp inn sl3 sbl3 cl3 bl3 p6 n6 high low low low vdd 0 pf_cmp
+xcmp6 inp inn sl3 sbl3 cl3 bl3 p6 n6 high low low low vdd 0 pf_cmp_t7
 xlat6 p6 n6 t6 tb6 done6 vdd 0 pf_srlatch
-xcmp7 inp inn sl3 sbl3 cl3 bl3 p7 n7 high low low low vdd 0 pf_cmp
+xcmp7 inp inn sl3 sbl3 cl3 bl3 p7 n7 high low low low vdd 0 pf_cmp_t7
 xlat7 p7 n7 t7 tb7 done7 vdd 0 pf_srlatch
-xcmp8 inp inn sl2 sbl2 cl2 bl2 p8 n8 high low low low vdd 0 pf_cmp
+xcmp8 inp inn sl2 sbl2 cl2 bl2 p8 n8 high low low low vdd 0 pf_cmp_t7
 xlat8 p8 n8 t8 tb8 done8 vdd 0 pf_srlatch
-xcmp9 inp inn sl2 sbl2 cl2 bl2 p9 n9 high low low low vdd 0 pf_cmp
+xcmp9 inp inn sl2 sbl2 cl2 bl2 p9 n9 high low low low vdd 0 pf_cmp_t7
 xlat9 p9 n9 t9 tb9 done9 vdd 0 pf_srlatch
-xcmp10 inp inn sl2 sbl2 cl2 bl2 p10 n10 high low low low vdd 0 pf_cmp
+xcmp10 inp inn sl2 sbl2 cl2 bl2 p10 n10 high low low low vdd 0 pf_cmp_t7
 xlat10 p10 n10 t10 tb10 done10 vdd 0 pf_srlatch
-xcmp11 inp inn sl2 sbl2 cl2 bl2 p11 n11 high low low low vdd 0 pf_cmp
+xcmp11 inp inn sl2 sbl2 cl2 bl2 p11 n11 high low low low vdd 0 pf_cmp_t7
 xlat11 p11 n11 t11 tb11 done11 vdd 0 pf_srlatch
-xcmp12 inp inn sl1 sbl1 cl1 bl1 p12 n12 high low low low vdd 0 pf_cmp
+xcmp12 inp inn sl1 sbl1 cl1 bl1 p12 n12 high low low low vdd 0 pf_cmp_t7
 xlat12 p12 n12 t12 tb12 done12 vdd 0 pf_srlatch
-xcmp13 inp inn sl1 sbl1 cl1 bl1 p13 n13 high low low low vdd 0 pf_cmp
+xcmp13 inp inn sl1 sbl1 cl1 bl1 p13 n13 high low low low vdd 0 pf_cmp_t7
 xlat13 p13 n13 t13 tb13 done13 vdd 0 pf_srlatch
-xcmp14 inp inn sl1 sbl1 cl1 bl1 p14 n14 high low low low vdd 0 pf_cmp
+xcmp14 inp inn sl1 sbl1 cl1 bl1 p14 n14 high low low low vdd 0 pf_cmp_t7
 xlat14 p14 n14 t14 tb14 done14 vdd 0 pf_srlatch
-xcmp15 inp inn sl1 sbl1 cl1 bl1 p15 n15 high low low low vdd 0 pf_cmp
+xcmp15 inp inn sl1 sbl1 cl1 bl1 p15 n15 high low low low vdd 0 pf_cmp_t7
 xlat15 p15 n15 t15 tb15 done15 vdd 0 pf_srlatch
-xcmp16 inp inn smp smpb c0 b0 p16 n16 high low low low vdd 0 pf_cmp
+xcmp16 inp inn smp smpb c0 b0 p16 n16 high low low low vdd 0 pf_cmp_t7
 xlat16 p16 n16 t16 tb16 done16 vdd 0 pf_srlatch
-xcmp17 inp inn sr1 sbr1 cr1 br1 p17 n17 high low low low vdd 0 pf_cmp
+xcmp17 inp inn sr1 sbr1 cr1 br1 p17 n17 high low low low vdd 0 pf_cmp_t7
 xlat17 p17 n17 t17 tb17 done17 vdd 0 pf_srlatch
-xcmp18 inp inn sr1 sbr1 cr1 br1 p18 n18 high low low low vdd 0 pf_cmp
+xcmp18 inp inn sr1 sbr1 cr1 br1 p18 n18 high low low low vdd 0 pf_cmp_t7
 xlat18 p18 n18 t18 tb18 done18 vdd 0 pf_srlatch
-xcmp19 inp inn sr1 sbr1 cr1 br1 p19 n19 high low low low vdd 0 pf_cmp
+xcmp19 inp inn sr1 sbr1 cr1 br1 p19 n19 high low low low vdd 0 pf_cmp_t7
 xlat19 p19 n19 t19 tb19 done19 vdd 0 pf_srlatch
-xcmp20 inp inn sr1 sbr1 cr1 br1 p20 n20 high low low low vdd 0 pf_cmp
+xcmp20 inp inn sr1 sbr1 cr1 br1 p20 n20 high low low low vdd 0 pf_cmp_t7
 xlat20 p20 n20 t20 tb20 done20 vdd 0 pf_srlatch
-xcmp21 inp inn sr2 sbr2 cr2 br2 p21 n21 high low low low vdd 0 pf_cmp
+xcmp21 inp inn sr2 sbr2 cr2 br2 p21 n21 high low low low vdd 0 pf_cmp_t7
 xlat21 p21 n21 t21 tb21 done21 vdd 0 pf_srlatch
-xcmp22 inp inn sr2 sbr2 cr2 br2 p22 n22 high low low low vdd 0 pf_cmp
+xcmp22 inp inn sr2 sbr2 cr2 br2 p22 n22 high low low low vdd 0 pf_cmp_t7
 xlat22 p22 n22 t22 tb22 done22 vdd 0 pf_srlatch
-xcmp23 inp inn sr2 sbr2 cr2 br2 p23 n23 high low low low vdd 0 pf_cmp
+xcmp23 inp inn sr2 sbr2 cr2 br2 p23 n23 high low low low vdd 0 pf_cmp_t7
 xlat23 p23 n23 t23 tb23 done23 vdd 0 pf_srlatch
-xcmp24 inp inn sr2 sbr2 cr2 br2 p24 n24 high low low low vdd 0 pf_cmp
+xcmp24 inp inn sr2 sbr2 cr2 br2 p24 n24 high low low low vdd 0 pf_cmp_t7
 xlat24 p24 n24 t24 tb24 done24 vdd 0 pf_srlatch
-xcmp25 inp inn sr3 sbr3 cr3 br3 p25 n25 high low low low vdd 0 pf_cmp
+xcmp25 inp inn sr3 sbr3 cr3 br3 p25 n25 high low low low vdd 0 pf_cmp_t7
 xlat25 p25 n25 t25 tb25 done25 vdd 0 pf_srlatch
-xcmp26 inp inn sr3 sbr3 cr3 br3 p26 n26 high low low low vdd 0 pf_cmp
+xcmp26 inp inn sr3 sbr3 cr3 br3 p26 n26 high low low low vdd 0 pf_cmp_t7
 xlat26 p26 n26 t26 tb26 done26 vdd 0 pf_srlatch
-xcmp27 inp inn sr3 sbr3 cr3 br3 p27 n27 high low low low vdd 0 pf_cmp
+xcmp27 inp inn sr3 sbr3 cr3 br3 p27 n27 high low low low vdd 0 pf_cmp_t7
 xlat27 p27 n27 t27 tb27 done27 vdd 0 pf_srlatch
-xcmp28 inp inn sr3 sbr3 cr3 br3 p28 n28 high low low low vdd 0 pf_cmp
+xcmp28 inp inn sr3 sbr3 cr3 br3 p28 n28 high low low low vdd 0 pf_cmp_t7
 xlat28 p28 n28 t28 tb28 done28 vdd 0 pf_srlatch
-xcmp29 inp inn sr4 sbr4 cr4 br4 p29 n29 high low low low vdd 0 pf_cmp
+xcmp29 inp inn sr4 sbr4 cr4 br4 p29 n29 high low low low vdd 0 pf_cmp_t7
 xlat29 p29 n29 t29 tb29 done29 vdd 0 pf_srlatch
-xcmp30 inp inn sr4 sbr4 cr4 br4 p30 n30 high low low low vdd 0 pf_cmp
+xcmp30 inp inn sr4 sbr4 cr4 br4 p30 n30 high low low low vdd 0 pf_cmp_t7
 xlat30 p30 n30 t30 tb30 done30 vdd 0 pf_srlatch
-xcmp31 inp31 inn31 sr4 sbr4 cr4 br4 p31 n31 high low low low vdd 0 pf_cmp
+xcmp31 inp31 inn31 sr4 sbr4 cr4 br4 p31 n31 high low low low vdd 0 pf_cmp_t7
 xlat31 p31 n31 t31 tb31 done31 vdd 0 pf_srlatch
 
 .options method=gear reltol=1e-4
 .save v(clk) v(vdd) v(c0) v(b0) v(cl4) v(cr4) v(bl4) v(br4) v(ck) i(vclk) v(p16) v(n16)
 .save v(smp) v(smpb) v(sl4) v(sr4) v(sbl4) v(sbr4)
-.save v(inp1) v(inn1) v(xcmp1.hp) v(xcmp1.hn) v(inp31) v(inn31) v(xcmp31.hp) v(xcmp31.hn)
-.save @n.xcmp1.xsnp.nsg13_lv_nmos[vth] @n.xcmp1.xsnn.nsg13_lv_nmos[vth]
-.save @n.xcmp1.xspp.nsg13_lv_pmos[vth] @n.xcmp1.xspn.nsg13_lv_pmos[vth]
-.save @n.xcmp31.xsnp.nsg13_lv_nmos[vth] @n.xcmp31.xsnn.nsg13_lv_nmos[vth]
-.save @n.xcmp31.xspp.nsg13_lv_pmos[vth] @n.xcmp31.xspn.nsg13_lv_pmos[vth]
-.save @n.xcmp1.xtail.nsg13_lv_nmos[vth] @n.xcmp31.xtail.nsg13_lv_nmos[vth]
+.save v(inp1) v(inn1) v(xcmp1.xcore.hp) v(xcmp1.xcore.hn) v(inp31) v(inn31) v(xcmp31.xcore.hp) v(xcmp31.xcore.hn)
+.save @n.xcmp1.xcore.xsnp.nsg13_lv_nmos[vth] @n.xcmp1.xcore.xsnn.nsg13_lv_nmos[vth]
+.save @n.xcmp1.xcore.xspp.nsg13_lv_pmos[vth] @n.xcmp1.xcore.xspn.nsg13_lv_pmos[vth]
+.save @n.xcmp31.xcore.xsnp.nsg13_lv_nmos[vth] @n.xcmp31.xcore.xsnn.nsg13_lv_nmos[vth]
+.save @n.xcmp31.xcore.xspp.nsg13_lv_pmos[vth] @n.xcmp31.xcore.xspn.nsg13_lv_pmos[vth]
+.save @n.xcmp1.xcore.xtail.nsg13_lv_nmos[vth] @n.xcmp31.xcore.xtail.nsg13_lv_nmos[vth]
 * the second cycle is measured, since nothing in the bench settles slower than one period
 .tran 5p {1n+2*period+0.2n}
 
@@ -289,24 +289,24 @@ let track_after_reset_ps = (s_rl - r_cl)*1e12
 * switch and foot thresholds of slices 1 and 31, read from the model at their own bias
 * A switch conducts while its gate overdrive against the lower (NMOS) or higher (PMOS) of its
 * two terminals is above its threshold. A switch that is off in tracking is left out.
-let vn1p = @n.xcmp1.xsnp.nsg13_lv_nmos[vth]
-let vn1n = @n.xcmp1.xsnn.nsg13_lv_nmos[vth]
-let vp1p = abs(@n.xcmp1.xspp.nsg13_lv_pmos[vth])
-let vp1n = abs(@n.xcmp1.xspn.nsg13_lv_pmos[vth])
-let vn31p = @n.xcmp31.xsnp.nsg13_lv_nmos[vth]
-let vn31n = @n.xcmp31.xsnn.nsg13_lv_nmos[vth]
-let vp31p = abs(@n.xcmp31.xspp.nsg13_lv_pmos[vth])
-let vp31n = abs(@n.xcmp31.xspn.nsg13_lv_pmos[vth])
-let on1np = v(sl4) - (v(inp1) + v(xcmp1.hp) - abs(v(inp1) - v(xcmp1.hp)))/2 - vn1p
-let on1nn = v(sl4) - (v(inn1) + v(xcmp1.hn) - abs(v(inn1) - v(xcmp1.hn)))/2 - vn1n
-let on1pp = (v(inp1) + v(xcmp1.hp) + abs(v(inp1) - v(xcmp1.hp)))/2 - vp1p - v(sbl4)
-let on1pn = (v(inn1) + v(xcmp1.hn) + abs(v(inn1) - v(xcmp1.hn)))/2 - vp1n - v(sbl4)
-let on31np = v(sr4) - (v(inp31) + v(xcmp31.hp) - abs(v(inp31) - v(xcmp31.hp)))/2 - vn31p
-let on31nn = v(sr4) - (v(inn31) + v(xcmp31.hn) - abs(v(inn31) - v(xcmp31.hn)))/2 - vn31n
-let on31pp = (v(inp31) + v(xcmp31.hp) + abs(v(inp31) - v(xcmp31.hp)))/2 - vp31p - v(sbr4)
-let on31pn = (v(inn31) + v(xcmp31.hn) + abs(v(inn31) - v(xcmp31.hn)))/2 - vp31n - v(sbr4)
-let foot1 = v(cl4) - @n.xcmp1.xtail.nsg13_lv_nmos[vth]
-let foot31 = v(cr4) - @n.xcmp31.xtail.nsg13_lv_nmos[vth]
+let vn1p = @n.xcmp1.xcore.xsnp.nsg13_lv_nmos[vth]
+let vn1n = @n.xcmp1.xcore.xsnn.nsg13_lv_nmos[vth]
+let vp1p = abs(@n.xcmp1.xcore.xspp.nsg13_lv_pmos[vth])
+let vp1n = abs(@n.xcmp1.xcore.xspn.nsg13_lv_pmos[vth])
+let vn31p = @n.xcmp31.xcore.xsnp.nsg13_lv_nmos[vth]
+let vn31n = @n.xcmp31.xcore.xsnn.nsg13_lv_nmos[vth]
+let vp31p = abs(@n.xcmp31.xcore.xspp.nsg13_lv_pmos[vth])
+let vp31n = abs(@n.xcmp31.xcore.xspn.nsg13_lv_pmos[vth])
+let on1np = v(sl4) - (v(inp1) + v(xcmp1.xcore.hp) - abs(v(inp1) - v(xcmp1.xcore.hp)))/2 - vn1p
+let on1nn = v(sl4) - (v(inn1) + v(xcmp1.xcore.hn) - abs(v(inn1) - v(xcmp1.xcore.hn)))/2 - vn1n
+let on1pp = (v(inp1) + v(xcmp1.xcore.hp) + abs(v(inp1) - v(xcmp1.xcore.hp)))/2 - vp1p - v(sbl4)
+let on1pn = (v(inn1) + v(xcmp1.xcore.hn) + abs(v(inn1) - v(xcmp1.xcore.hn)))/2 - vp1n - v(sbl4)
+let on31np = v(sr4) - (v(inp31) + v(xcmp31.xcore.hp) - abs(v(inp31) - v(xcmp31.xcore.hp)))/2 - vn31p
+let on31nn = v(sr4) - (v(inn31) + v(xcmp31.xcore.hn) - abs(v(inn31) - v(xcmp31.xcore.hn)))/2 - vn31n
+let on31pp = (v(inp31) + v(xcmp31.xcore.hp) + abs(v(inp31) - v(xcmp31.xcore.hp)))/2 - vp31p - v(sbr4)
+let on31pn = (v(inn31) + v(xcmp31.xcore.hn) + abs(v(inn31) - v(xcmp31.xcore.hn)))/2 - vp31n - v(sbr4)
+let foot1 = v(cl4) - @n.xcmp1.xcore.xtail.nsg13_lv_nmos[vth]
+let foot31 = v(cr4) - @n.xcmp31.xcore.xtail.nsg13_lv_nmos[vth]
 
 * each conducting switch: its turn-off at the sampling edge and its turn-on after the reset
 let off1 = 0
@@ -411,7 +411,7 @@ let track_start_ps = min(track_start_1_ps, track_start_31_ps)
 let track_time_ps = min(tperiod - (on1 - off1), tperiod - (on31 - off31))*1e12
 let vthn_tap1_v = vn1p[0]
 let vthp_tap31_v = vp31p[0]
-let vth_foot_v = @n.xcmp1.xtail.nsg13_lv_nmos[vth][0]
+let vth_foot_v = @n.xcmp1.xcore.xtail.nsg13_lv_nmos[vth][0]
 let switches_tap1 = count1
 let switches_tap31 = count31
 

@@ -1,6 +1,10 @@
 pf_cmp decision time at 6.25 mV overdrive, taps 1 and 31, mid-scale trim
-.include $ROOT/netlist/pf_ballast.spice
 .include $ROOT/netlist/pf_slicebed.spice
+* The ladder and the clock generator, which a configuration that lists them takes from its own
+* cells instead. The drawn slice's configuration lists only the slices, so that its decision row
+* is judged on their layouts alone.
+.include $ROOT/cells/pf_ladder.spice
+.include $ROOT/cells/pf_clkgen.spice
 
 .param period=4n overdrive=6.25m
 * tap voltages of the 1.597 kohm ladder between the two 10 ohm reference feeds
@@ -49,9 +53,9 @@ cin31 in31 0 2f
 xhi trhi vdd 0 sg13g2_tiehi
 xlo trlo vdd 0 sg13g2_tielo
 
-* slices with their group's ballast
-xcmp1 in1 tap1 smp smpb clk clkb outp1 outn1 trhi trlo trlo trlo vdd1 0 pf_cmp ballast={ballast_tap1}
-xcmp31 in31 tap31 smp smpb clk clkb outp31 outn31 trhi trlo trlo trlo vdd31 0 pf_cmp ballast={ballast_tap31}
+* slices of the taps' ballast groups
+xcmp1 in1 tap1 smp smpb clk clkb outp1 outn1 trhi trlo trlo trlo vdd1 0 pf_cmp_t1
+xcmp31 in31 tap31 smp smpb clk clkb outp31 outn31 trhi trlo trlo trlo vdd31 0 pf_cmp_t25
 
 * next stage, one NOR input and 2 fF of wire on each output
 xloadp1 lp1 outp1 trlo vdd 0 sg13g2_nor2_1
@@ -80,11 +84,12 @@ let worst = 0
 let sign = 1
 foreach cycle 1 2 3 4 5
   let start = 1e-9 + $cycle*4e-9
-  * CLK reaches the slices 0.6 to 1.1 ns after the clock source and falls as late after its
-  * fall, so the outputs are read 2.3 ns into the cycle
-  let sample = start + 2.3e-9
-  let stopat = start + 2.35e-9
+  * CLK reaches the slices 0.6 to 1.3 ns after the clock source and stays high for half the
+  * period, so a decision is looked for until 1.8 ns after the slices' CLK rises and the outputs
+  * are read then. A fixed read 2.3 ns into the cycle left only 1.1 ns at ss_hot, under the limit.
   meas tran tclk when v(clk)=$&half rise=1 from=$&start
+  let sample = tclk + 1.8e-9
+  let stopat = tclk + 1.8e-9
   let t1 = 0
   let t31 = 0
   meas tran t1 when split1=$&half rise=1 from=$&start to=$&stopat
@@ -125,8 +130,8 @@ end
 let start = 5e-9
 meas tran tclk when v(clk)=$&half rise=1 from=$&start
 let probe = tclk + 0.15e-9
-meas tran tail1 find v(xcmp1.tail) at=$&probe
-meas tran tail31 find v(xcmp31.tail) at=$&probe
+meas tran tail1 find v(xcmp1.xcore.tail) at=$&probe
+meas tran tail31 find v(xcmp31.xcore.tail) at=$&probe
 meas tran fall1 when v(xcmp1.dip)=$&half fall=1 from=$&start
 meas tran fall31 when v(xcmp31.dip)=$&half fall=1 from=$&start
 let integ1 = (fall1 - tclk)*1e12

@@ -91,8 +91,7 @@ def deck(header, netlist, vdd, vrefn, vrefp):
         for bit in range(ts.BITS):
             lines.append(f"vtr{k}_{bit} tr{k}_{bit} 0 dc {trim_level(ts.MID_CODE, bit, vdd)}")
         trims = " ".join(f"tr{k}_{bit}" for bit in reversed(range(ts.BITS)))
-        lines += [f"xcmp{k} in{k} tap{k} smp smpb clkc clkcb op{k} on{k} {trims} vdd 0 pf_cmp "
-                  f"ballast={gen_levels.ballast(k)}",
+        lines += [f"xcmp{k} in{k} tap{k} smp smpb clkc clkcb op{k} on{k} {trims} vdd 0 {gen_levels.slice_cell(k)}",
                   f"xlatch{k} op{k} on{k} t{k} tb{k} done{k} vdd 0 pf_srlatch",
                   ""]
     # trapezoidal integration, as in the converter benches: the 8-cycle power probe took 134 s with

@@ -1,5 +1,4 @@
 pf_cmp trim thresholds for every code, taps 1, 16 and 31 on the loaded ladder
-.include $ROOT/netlist/pf_ballast.spice
 .include $ROOT/netlist/pf_slicebed.spice
 
 .param runit={1597/32}
@@ -45,10 +44,10 @@ xbuf1 tr1 tr1src vdd 0 sg13g2_buf_1
 xbuf0 tr0 tr0src vdd 0 sg13g2_buf_1
 xlo low vdd 0 sg13g2_tielo
 
-* slices with their group's ballast
-xcmp1 in1 tap1 smp smpb clk clkb outp1 outn1 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap1}
-xcmp16 in16 tap16 smp smpb clk clkb outp16 outn16 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap16}
-xcmp31 in31 tap31 smp smpb clk clkb outp31 outn31 tr3 tr2 tr1 tr0 vdd 0 pf_cmp ballast={ballast_tap31}
+* slices of the taps' ballast groups
+xcmp1 in1 tap1 smp smpb clk clkb outp1 outn1 tr3 tr2 tr1 tr0 vdd 0 pf_cmp_t1
+xcmp16 in16 tap16 smp smpb clk clkb outp16 outn16 tr3 tr2 tr1 tr0 vdd 0 pf_cmp_t7
+xcmp31 in31 tap31 smp smpb clk clkb outp31 outn31 tr3 tr2 tr1 tr0 vdd 0 pf_cmp_t25
 
 * next stage, one NOR input and 2 fF of wire on each output
 xloadp1 lp1 outp1 low vdd 0 sg13g2_nor2_1

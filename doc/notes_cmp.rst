@@ -35,8 +35,6 @@ again once the reset has refilled the first stage.
      - static trim code, offset binary, 1000 at mid-scale
    * - VDD, VSS
      - supply
-   * - ballast
-     - parameter, um2 of MIM on each first-stage node, set by tap group
 
 Sizes
 -----
@@ -76,7 +74,9 @@ tables in sizing/ behind each size.
      - 1.14 x 1.15 um MIM (2.15 fF)
      - the smallest legal MIM
 
-The first-stage nodes also carry 3 fF each of estimated wire until the slice is drawn.
+The schematic carried 3 fF of estimated wire on each first-stage node until the slice was
+drawn. The drawn slices carry no wire loads in their schematics, and their extraction puts
+18.6 fF on DIP and 19.4 fF on DIN (doc/notes_layout.rst).
 
 Trim
 ----
@@ -97,8 +97,10 @@ The step follows ID/gm, which rises along the ladder and with temperature, and t
 is at tap 1 at ss_cold. The up direction (1000 to 1111, seven steps) is the shorter reach. Two
 limits meet at each ballast group: its first tap must still reach 22 mV at ss_cold, and its last
 tap must step by no more than 5 mV at tt. So netlist/gen_levels.py gives the lowest group little
-more than the smallest MIM and ends it at tap 6. The slice benches read the values from
-netlist/pf_ballast.spice.
+more than the smallest MIM and ends it at tap 6. Each group is its own drawn cell, pf_cmp_t1,
+pf_cmp_t7, pf_cmp_t17 and pf_cmp_t25, named after its first tap: the shared core
+cells/pf_cmp_core.spice with the group's two ballast MIMs. The benches instantiate the cell of
+each tap's group.
 
 =========  ===============
 Taps       Ballast (um2)

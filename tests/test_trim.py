@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -7,7 +8,6 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "netlist"))
 
-import gen_levels  # noqa: E402
 import trim  # noqa: E402
 import trim_search as ts  # noqa: E402
 
@@ -34,11 +34,12 @@ def test_deck_gives_every_slice_its_own_source_and_ballast():
     text = trim.deck("/h/header.spice", "/h/cells.spice", VDD, 0.65, 1.05)
     assert text.splitlines()[0].startswith("pemroflash trim search")
     assert ".include /h/header.spice" in text and ".include /h/cells.spice" in text
-    for k in (1, 16, 31):
+    for k, cell in ((1, "pf_cmp_t1"), (6, "pf_cmp_t1"), (7, "pf_cmp_t7"), (16, "pf_cmp_t7"), (24, "pf_cmp_t17"),
+                    (25, "pf_cmp_t25"), (31, "pf_cmp_t25")):
         assert f"rin{k} insrc{k} in{k} 3100" in text
         assert f"cin{k} in{k} 0 {64 / 31:.4f}f" in text
-        assert f"tr{k}_3 tr{k}_2 tr{k}_1 tr{k}_0 vdd 0 pf_cmp ballast={gen_levels.ballast(k)}" in text
-    assert text.count(" pf_cmp ") == 31
+        assert f"tr{k}_3 tr{k}_2 tr{k}_1 tr{k}_0 vdd 0 {cell}\n" in text
+    assert len(re.findall(r" pf_cmp_t\d+\n", text)) == 31
     assert text.count(" pf_srlatch") == 31
     assert "xclocks clkin clkc clkcb smp smpb vdd 0 pf_slicebed absent=0" in text
     assert f".include {trim.SLICE_BED}" in text

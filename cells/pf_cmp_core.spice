@@ -1,5 +1,5 @@
-* pf_cmp: sampled double-tail dynamic comparator with mirrored MIM offset trim
-.subckt pf_cmp INP INN SMP SMPB CLK CLKB OUTP OUTN TR3 TR2 TR1 TR0 VDD VSS ballast=4
+* pf_cmp_core: sampled double-tail dynamic comparator with mirrored MIM offset trim, without its ballast
+.subckt pf_cmp_core INP INN SMP SMPB CLK CLKB OUTP OUTN TR3 TR2 TR1 TR0 DIP DIN VDD VSS
 
 * input sampling
 * Both inputs are held on their own capacitors before CLK rises, so the pair's kick lands on
@@ -132,11 +132,4 @@ xcnc DIN Bnc cap_cmim w=1.14u l=1.15u
 xgnc Bnc VSS cap_cmim w=1.14u l=1.15u
 xsnc Bnc VSS VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ held off, as bit 0's switch, so the unit loads DIN as an off trim unit does
 
-* ballast, graded by tap group (netlist/gen_levels.py) for a 3.5 to 5 mV step at tt
-xbp DIP VSS cap_cmim w={sqrt(ballast)*1u} l={sqrt(ballast)*1u}
-xbn DIN VSS cap_cmim w={sqrt(ballast)*1u} l={sqrt(ballast)*1u}
-
-* wire loads, first-stage routes until the slice is drawn
-cwp DIP VSS 3f
-cwn DIN VSS 3f
-.ends pf_cmp
+.ends pf_cmp_core

@@ -91,7 +91,9 @@ signoff 1.6c on the IHP SG13G2 kit installed under $PDK_ROOT.
 
 Other targets: `make sizing` sweeps the gm/ID and delay tables, `make aperture` runs the aperture
 bench at both slow corners, `make clkgen` the clock spines' sampling edge, skew and power at every corner,
-`make frontend-check` the front end against the slice benches, `make netlists` types out the generated netlists and decks.
+`make frontend-check` the front end against the slice benches, `make netlists` types out the generated netlists and decks,
+and `make layout` draws the four comparator slices into build/layout and their picture into doc/layout_pf_cmp.png.
+signoff/pemroflash_slice.toml signs off the drawn slices on their own (doc/notes_layout.rst).
 
 ## Layout of the repository
 
@@ -99,6 +101,7 @@ bench at both slow corners, `make clkgen` the clock spines' sampling edge, skew 
 |---|---|
 | cells/ | leaf blocks, one subcircuit a file |
 | netlist/ | front end, encoder and top level, typed out by the scripts beside them |
+| layout/ | the comparator slice's layout script and its picture script |
 | benches/ | ngspice decks, the trim search command and the post scripts |
 | measure/ | code error of a converter record |
 | sizing/ | gm/ID and delay tables and the script that sweeps them |
