@@ -9,7 +9,7 @@ CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot f
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
 .PHONY: all quick requirements tools help netlists test sizing aperture clkgen frontend-check \
-	crossings sine clean
+	crossings sine layout clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
 all: quick
@@ -34,6 +34,7 @@ help:
 	@echo "make aperture    aperture delay at taps 1, 16 and 31, both slow corners"
 	@echo "make clkgen      clock spines' sampling edge, skew and power, every corner"
 	@echo "make frontend-check  front end with a shared VIN against the slice benches"
+	@echo "make layout      draw the comparator slices into build/layout and doc/layout_pf_cmp.png"
 	@echo "make -k -j4 crossings  each block's shortest bench at the crossings of the ranges"
 
 # the full sine, CI's function_typical bench
@@ -65,6 +66,11 @@ clkgen:
 
 clean:
 	rm -rf build
+
+# drawn comparator slices, one for each ballast group, and a picture of the last
+layout:
+	for tap in 1 7 17 25; do $(PYTHON) layout/pf_cmp.py $$tap --out build/layout || exit 1; done
+	$(PYTHON) layout/plot.py build/layout/pf_cmp_t25.gds doc/layout_pf_cmp.png
 
 # front end with a shared VIN, thresholds against the slice benches
 frontend-check: netlists
