@@ -33,12 +33,14 @@ MAX_ROUNDS = ts.slice_rounds(SPAN, NEAR_SPAN, RESOLUTION, BEFORE_RESOLUTION, WID
 # one evaluation per transient: the clock source rises at 0.1 ns and stays high, and the slices'
 # CLK follows 0.7 ns later at tt
 CLOCK_RISE = 0.1e-9
-STOP = 2.0e-9
 STEP = 20e-12
 
-# A slice still metastable at the stop is run again with a later stop; one still undecided
-# after the last fails the bench.
-LATE_STOPS = (3.2e-9, 6.4e-9)
+# The transient is halted at each check and the outputs are read, and it resumes only while a
+# slice has not split. In most rounds some slice sits close enough to its threshold to split only
+# between 1.8 and 2.0 ns, and each resume costs about three short steps, so the first check is at
+# 2.0 ns. One still undecided at the last stop fails the bench.
+CHECKS = (2.0e-9, 2.4e-9, 3.2e-9)
+LAST_STOP = 6.4e-9
 
 SOURCE_OHMS = SLICES * 100
 REFERENCE_OHMS = 10
@@ -47,8 +49,12 @@ REFERENCE_OHMS = 10
 SLICE_BED = HERE.parent / "netlist" / "pf_slicebed.spice"
 
 # Singular-matrix warnings during gmin stepping are recovered by ngspice and are not failures.
+# ngspice-45 reports the first halt of a transient at its stop as "Too many iterations without
+# convergence" and later ones as "pause requested". Both are the stop, and the time that each
+# read reaches is checked instead.
 ERROR_LINE = re.compile(r"^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*no such vector)",
                         re.IGNORECASE)
+REACHED = re.compile(r"^\s*time\[last\]\s*=\s*(\S+)\s*$", re.MULTILINE)
 
 
 def ideal_threshold(tap, vrefn, vrefp):
@@ -97,7 +103,9 @@ def deck(header, netlist, vdd, vrefn, vrefp):
                   ""]
     # trapezoidal integration, as in the converter benches: the 8-cycle power probe took 134 s with
     # it against 196 s with gear; gear was not rerun on this bench for the sampled front end
-    lines += [".options method=trap reltol=1e-4 klu noinit", ".end", ""]
+    # Direct Newton never finds this deck's operating point (not even in 1000 iterations), so
+    # noopiter goes straight to the gmin stepping that does, 100 iterations sooner each round.
+    lines += [".options method=trap reltol=1e-4 klu noinit noopiter", ".end", ""]
     return "\n".join(lines)
 
 
@@ -105,24 +113,55 @@ def nets():
     return [f"{side}{k}" for k in range(1, SLICES + 1) for side in ("op", "on")]
 
 
-def round_commands(requests, vdd, stop=STOP):
-    """ngspice commands for one round: inputs and trim codes, one transient, final output levels."""
-    commands = []
+def read_commands(stop=None):
+    """Sets the halt after stop, or none, so that the transient runs to its end."""
+    # A stop condition fires again at every later point, so each is deleted before the next is
+    # set. delete all drops the saves with it, so they are set again.
+    commands = ["delete all", "save " + " ".join(f"v({net})" for net in nets())]
+    if stop is not None:
+        commands.append(f"stop when time > {stop:g}")
+    return commands
+
+
+def level_commands():
+    commands = ["let last = length(time) - 1", "print time[last]"]
+    return commands + [f"print v({net})[last]" for net in nets()]
+
+
+def round_commands(requests, vdd):
+    """ngspice commands for one round: inputs and trim codes, then the transient to its first check."""
+    commands = ["destroy all"]
     for name, (code, vin) in sorted(requests.items()):
         commands.append(f"alter vin{name} dc = {vin:.7f}")
         for bit in range(ts.BITS):
             commands.append(f"alter vtr{name}_{bit} dc = {trim_level(code, bit, vdd)}")
-    commands += [f"tran {STEP:g} {stop:g}",
-                 "let last = length(time) - 1"]
-    commands += [f"print v({net})[last]" for net in nets()]
-    commands.append("destroy all")
-    return commands
+    commands += read_commands(CHECKS[0])
+    commands.append(f"tran {STEP:g} {LAST_STOP:g}")
+    return commands + level_commands()
+
+
+def resume_commands(stop=None):
+    return read_commands(stop) + ["resume"] + level_commands()
 
 
 def check_errors(text):
     for line in text.splitlines():
         if ERROR_LINE.match(line):
             raise ts.SearchError(f"ngspice: {line.strip()}")
+
+
+def check_reached(text, stop):
+    """The transient must have run past stop; an analysis that ended early raises."""
+    times = REACHED.findall(text)
+    if len(times) != 1:
+        raise ts.SearchError(f"expected one time[last], got {len(times)}")
+    try:
+        reached = float(times[0])
+    except ValueError:
+        raise ts.SearchError(f"unreadable time[last]: {times[0]!r}") from None
+    if not reached >= stop * (1 - 1e-9):
+        raise ts.SearchError(f"transient ended at {reached:g} s, before {stop:g} s")
+    return reached
 
 
 def read_decisions(text, slices, vdd, undecided=None):
@@ -144,19 +183,23 @@ def read_decisions(text, slices, vdd, undecided=None):
 
 
 def decide_round(run, requests, vdd):
-    """Decisions for one round; metastable slices are run again at the later stops."""
+    """Decisions for one round, read at each check until every slice has split."""
     decisions, pending = {}, sorted(requests)
-    for stop in (STOP,) + LATE_STOPS[:-1]:
-        undecided = []
-        decisions.update(read_decisions(run(round_commands(requests, vdd, stop)), pending, vdd,
-                                        undecided))
+    text = run(round_commands(requests, vdd))
+    stops = CHECKS + (LAST_STOP,)
+    for index, stop in enumerate(stops):
+        last = index == len(stops) - 1
+        if index:
+            text = run(resume_commands(None if last else stop))
+        check_errors(text)
+        check_reached(text, stop)
+
+        # at the last stop an undecided slice raises
+        undecided = None if last else []
+        decisions.update(read_decisions(text, pending, vdd, undecided))
         pending = undecided
         if not pending:
             return decisions
-
-    # a slice still undecided at the last stop raises
-    decisions.update(read_decisions(run(round_commands(requests, vdd, LATE_STOPS[-1])), pending, vdd))
-    return decisions
 
 
 def figures(results):
@@ -200,8 +243,11 @@ class Ngspice:
         self.batches += 1
         started = time.time()
         marker = f"@@end of batch {self.batches}"
-        self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
-        self.process.stdin.flush()
+        try:
+            self.process.stdin.write("\n".join(commands) + f"\necho {marker}\n")
+            self.process.stdin.flush()
+        except BrokenPipeError:
+            raise ts.SearchError(f"ngspice ended before batch {self.batches}") from None
         lines = []
         while True:
             line = self.process.stdout.readline()

@@ -21,7 +21,7 @@ wire loads (netlist/pf_slicebed.spice, typed out by netlist/gen_levels.py) and a
 load, so that it sees its share of the converter's kick on VIN. All slices are in one deck
 because each comparator must draw its own mismatch. One ngspice process stays open, and each
 round sets every slice's input and trim code with ``alter``, runs one sample and evaluation from
-reset (to 2.0 ns) and reads the final output levels.
+reset, halts the transient at 2.0 ns and reads the output levels there.
 
 Each slice runs its own search (benches/trim_search.py), and the slices move in lockstep, one
 request each per round:
@@ -34,10 +34,11 @@ request each per round:
 A request already decided is never simulated again. A threshold outside its window is followed
 outward in doubling steps (at most four) and then bisected, so a slice beyond the trim's reach
 still prints its error. When every code lies on one side of the ideal, the end code that is known
-to be out is followed first and its neighbour is searched from there. A comparator that has not
-split its outputs at 2.0 ns is run again to 3.2 ns and then 6.4 ns, and one still undecided
-fails the bench. So does any ngspice error, a missing or garbled level, or a search that runs
-past its bound on rounds.
+to be out is followed first and its neighbour is searched from there. When a comparator has not
+split its outputs at 2.0 ns, the same transient resumes and is read again at 2.4 and 3.2 ns and
+at its end, 6.4 ns. One still undecided there fails the bench. So does any ngspice error, a read
+that has not reached its check's time, a missing or garbled level, or a search that runs past
+its bound on rounds.
 
 The bench prints, per slice, sliceN_code, sliceN_step_mv, sliceN_residual_mv and
 sliceN_before_mv, and then error_after_mv (the worst residual, row trim_error) and
@@ -69,6 +70,119 @@ Sample     error_before_mv      error_after_mv      Rounds  ngspice time
 The row trim_error (3.75 mV) is met on every sample, worst 2.58 mV. The residuals are set by the
 code steps (3.8 to 4.9 mV at tt in trimrange), since the nearer of two codes is kept. Every
 untrimmed threshold lies within 25.2 mV of its ideal, inside the 29.3 mV reach at tt.
+
+Run time
+--------
+
+A round of the search is one operating point and one transient of the whole deck, and both cost
+Newton iterations at about 12 ms each, nearly all of it in loading the PSP devices. We profiled
+the first round of sample 1 with ngspice's ``rusage`` in an interactive session on the bench's own
+deck (schematic, tt, one thread):
+
+=============================================  ===========  =========
+Part of the round                              Iterations   Time
+=============================================  ===========  =========
+operating point, 100 of direct Newton that     341          4.1 s
+fails, then dynamic gmin stepping
+transient to 2.0 ns, 148 steps kept and 29     649          8.8 s
+rejected
+=============================================  ===========  =========
+
+A sample in the last CI run took 29 rounds, and 3 to 11 of them ran a second time to 3.2 ns
+because a slice had not split at 2.0 ns. Two changes were kept:
+
+- ``noopiter``. Direct Newton never converges on this deck (it still failed after 1000
+  iterations), so the operating point now starts with gmin stepping. It takes 240 iterations
+  instead of 341 and gives the same node voltages to ten digits.
+- One transient per round, halted and resumed. ngspice runs each round's transient towards
+  6.4 ns but halts it at 2.0 ns, where the bench reads the outputs. When a slice has not split, the
+  same transient resumes and is read again at 2.4 and 3.2 ns and at its end. A late slice now
+  costs the added 0.4 ns (1.2 to 1.6 s) instead of a new operating point and 3.2 ns of transient
+  (about 16 s). Every late slice in these runs had split by 2.4 ns.
+
+Neither changes a request or a decision, so the search asks the same 29 rounds as before.
+
+These were tried and not kept:
+
+- A larger step limit. With tmax at 100 or 200 ps the first round kept 124 steps but rejected 49,
+  for 662 transient iterations against 649, so it gained nothing.
+- reltol 1e-3, as in the converter decks. A copy of the bench with it (and noopiter), run outside
+  signoff on signoff's header and netlist for sample 1, took 381 s against 462 s, but its untrimmed
+  thresholds moved by -0.16 to +0.13 mV (25 of 31 by more than 0.05 mV), the residuals by -0.16 to
+  +0.06 mV, and slice 12 changed from code 1000 to 1001 (a near tie, -2.20 against +2.14 mV).
+  Sample 1 keeps its figures when its requests are reordered (see below), so this is the
+  tolerance's own effect, and it is more than the search's 0.05 mV.
+- Reads every 0.1 ns from 1.3 ns. Each resume costs about three short steps (168 steps to 2.0 ns
+  against 148), and 17 of the 28 rounds of sample 1 in that run (which also had the round fewer
+  below) needed 2.0 ns all the same, so the early reads cost about as many steps as they saved.
+- One round fewer. The untrimmed threshold is bisected from a 64 mV window, which should reach
+  0.125 mV in nine halvings, but rounding of the window's width adds a tenth. Without it a sample
+  takes 28 rounds, and the untrimmed thresholds move by 0.03 mV. It also moves every later request
+  one round earlier, and in samples 4, 6, 8 and 10 that changed residuals and steps by up to
+  1.6 mV and three codes, because a slice's threshold follows the state in which the operating
+  point leaves its SR latch (failure notes, Trim thresholds that follow the SR latch's starting
+  state). It was taken out again.
+- A narrower window for the trimmed thresholds, from the untrimmed threshold and the steps. From
+  the CI run's printed figures (310 slices), the first code's threshold predicted with a 4.3 mV
+  step misses by up to 2.3 mV, and the second code's, from the first and that slice's mean step,
+  by up to 4.4 mV (standard deviation 0.59 mV). A window that saves a round would then miss on
+  some slice in most samples, and its widening costs six or seven rounds, which in lockstep every
+  slice waits for. It would also reorder the requests as above. It was not run on the bench.
+- Nodesets on the latch outputs (direct Newton still failed, 344 iterations) and gminfactor=100
+  (207 iterations instead of 240). The latter changes the gmin path that sets the latch states,
+  so it was not taken and not run on the bench.
+
+Times and figures
+~~~~~~~~~~~~~~~~~
+
+All runs are of the schematic at tt with signoff's fixed seeds (sample k has seed k), one thread
+each, on the 8-core machine while other simulations shared it. ``signoff sim`` takes
+``--samples`` of 0 or at least 2, so the single sample before the change ran as the first of two
+(``signoff sim signoff/pemroflash.toml trim --corner tt --samples 2 -j 1 --out /tmp/trim_base``,
+sample 2 stopped after sample 1 had finished). The ten samples after it ran with
+``signoff sim signoff/pemroflash.toml trim --corner tt --samples 10 -j 2 --out /tmp/trim_final10``.
+The time is ngspice's CPU time as the bench prints it (ngspice_cpu_s), and wall_s was within 10 s
+of it.
+
+======  ==========  ============  =========  ==========  ===============
+Sample  CI run (s)  Reruns in CI  After (s)  Late reads  Printed figures
+======  ==========  ============  =========  ==========  ===============
+1       567.0       5             409.7      5           the same
+2       630.2       10            400.1      10          the same
+3       539.5       7             382.8      7           the same
+4       481.1       3             405.2      3           the same
+5       553.1       9             371.3      9           the same
+6       480.0       5             367.4      5           the same
+7       543.8       4             373.5      4           the same
+8       578.4       11            369.6      11          the same
+9       495.4       6             374.8      6           the same
+10      489.4       5             364.1      5           the same
+======  ==========  ============  =========  ==========  ===============
+
+Before the change, sample 1 took 462 s on this machine, 105 s less than in the CI run for the same
+requests, so the load alone moves these times by some 20%. For a comparison at one load, the first
+round of sample 1 was run both ways side by side in interactive sessions on the bench's deck:
+
+=====================  =============================  ============================
+Round 1 of sample 1    Before                         After
+=====================  =============================  ============================
+to the read at 2.0 ns  990 iterations, 13.9 s         892 iterations, 12.7 s
+a late slice           rerun to 3.2 ns, 1170, 16.3 s  resumed to 2.4 ns, 69, 1.0 s
+=====================  =============================  ============================
+
+With 29 rounds and five late slices, sample 1 comes to about 34,600 iterations before and 26,200
+after (24% fewer), and sample 2, with ten, to about 40,400 and 26,600 (34% fewer). These are
+estimates from that one round.
+
+Every printed line of every sample other than the times is the same as in the CI run: codes,
+steps, residuals, untrimmed errors, error_after_mv, error_before_mv and rounds. Both changes keep
+every request and decision of the search as it was.
+
+A sample still takes about 6.5 minutes, short of the 4 minutes that were aimed at. What is left
+is 29 rounds of an operating point and a 2 ns transient, which the two changes do not touch. Fewer
+rounds, or a window that reorders the requests, must wait until a slice's threshold no longer
+follows its SR latch's starting state, and a looser reltol moves the thresholds by more than the
+search resolves.
 
 Earlier designs
 ---------------

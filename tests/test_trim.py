@@ -58,7 +58,34 @@ def test_round_sets_trim_bits_msb_first():
     assert "alter vtr5_2 dc = 0.0" in commands
     assert "alter vtr5_1 dc = 1.2" in commands
     assert "alter vtr5_0 dc = 0.0" in commands
-    assert commands.index("destroy all") > commands.index("print v(on31)[last]")
+    assert commands.index("destroy all") < commands.index("alter vin5 dc = 0.7125000")
+
+
+def test_round_halts_at_the_first_check_and_prints_the_time():
+    commands = trim.round_commands({5: (8, 0.7125)}, VDD)
+    tran = commands.index(f"tran {trim.STEP:g} {trim.LAST_STOP:g}")
+    assert commands.index(f"stop when time > {trim.CHECKS[0]:g}") < tran
+    assert commands.index("delete all") < commands.index(f"stop when time > {trim.CHECKS[0]:g}")
+    assert tran < commands.index("print time[last]") < commands.index("print v(op1)[last]")
+    assert commands[-1] == "print v(on31)[last]"
+
+
+def test_resume_moves_the_halt_or_runs_to_the_end():
+    commands = trim.resume_commands(2.0e-9)
+    assert commands.index("stop when time > 2e-09") < commands.index("resume")
+    assert commands.index("delete all") < commands.index("resume")
+    assert commands[0] == "delete all"
+    assert commands[1].startswith("save v(op1) v(on1)")
+    last = trim.resume_commands()
+    assert not any(c.startswith("stop ") for c in last)
+    assert "resume" in last and last[-1] == "print v(on31)[last]"
+
+
+def test_checks_rise_to_the_last_stop():
+    stops = trim.CHECKS + (trim.LAST_STOP,)
+    assert list(stops) == sorted(set(stops))
+    assert trim.CHECKS[0] > 0.8e-9
+    assert 2.0e-9 in trim.CHECKS and trim.LAST_STOP == pytest.approx(6.4e-9)
 
 
 # reading a round
@@ -129,21 +156,36 @@ def test_undecided_slice_is_collected_when_asked():
     assert undecided == [2]
 
 
-def test_metastable_slice_is_run_again_at_a_later_stop():
-    good = (CASES / "trim_round_good.txt").read_text()
-    undecided = (CASES / "trim_round_undecided.txt").read_text()
-    stops = []
+def test_round_read_at_the_first_check():
+    good = (CASES / "trim_check_good.txt").read_text()
+    calls = []
 
     def run(commands):
-        stops.append(next(c for c in commands if c.startswith("tran ")))
-        return undecided if len(stops) == 1 else good
+        calls.append(commands)
+        return good
 
     assert trim.decide_round(run, {1: (8, 0.6625), 2: (8, 0.675)}, VDD) == {1: True, 2: False}
-    assert stops == [f"tran {trim.STEP:g} {trim.STOP:g}", f"tran {trim.STEP:g} {trim.LATE_STOPS[0]:g}"]
+    assert len(calls) == 1
+
+
+def test_metastable_slice_is_read_again_at_the_next_check():
+    undecided = (CASES / "trim_check_undecided.txt").read_text()
+    resumed = (CASES / "trim_check_resumed.txt").read_text()
+    calls = []
+
+    def run(commands):
+        calls.append(commands)
+        return undecided if len(calls) == 1 else resumed
+
+    assert trim.decide_round(run, {1: (8, 0.6625), 2: (8, 0.675)}, VDD) == {1: True, 2: False}
+    assert len(calls) == 2
+    assert any(c.startswith("tran ") for c in calls[0])
+    assert "resume" in calls[1] and not any(c.startswith("tran ") for c in calls[1])
+    assert f"stop when time > {trim.CHECKS[1]:g}" in calls[1]
 
 
 def test_slice_undecided_at_every_stop_raises():
-    undecided = (CASES / "trim_round_undecided.txt").read_text()
+    undecided = (CASES / "trim_check_undecided.txt").read_text().replace("2.0020000000e-09", "6.4e-09")
     calls = []
 
     def run(commands):
@@ -152,4 +194,47 @@ def test_slice_undecided_at_every_stop_raises():
 
     with pytest.raises(ts.SearchError, match="slice 2"):
         trim.decide_round(run, {1: (8, 0.6625), 2: (8, 0.675)}, VDD)
-    assert len(calls) == 1 + len(trim.LATE_STOPS)
+    assert len(calls) == len(trim.CHECKS) + 1
+    assert not any(c.startswith("stop ") for c in calls[-1])
+
+
+# time reached at a check
+
+def test_reads_the_time_reached():
+    text = (CASES / "trim_check_good.txt").read_text()
+    assert trim.check_reached(text, 2.0e-9) == pytest.approx(2.002e-9)
+    assert trim.check_reached((CASES / "trim_check_resumed.txt").read_text(),
+                              2.4e-9) == pytest.approx(2.402e-9)
+
+
+def test_transient_that_ended_before_its_check_raises():
+    text = (CASES / "trim_check_early.txt").read_text()
+    with pytest.raises(ts.SearchError, match="before"):
+        trim.check_reached(text, 2.0e-9)
+    # a halt read against a later check than it was set for raises as well
+    with pytest.raises(ts.SearchError):
+        trim.check_reached((CASES / "trim_check_good.txt").read_text(), 2.4e-9)
+
+
+def test_round_that_ended_early_raises_though_every_slice_split():
+    early = (CASES / "trim_check_early.txt").read_text()
+    with pytest.raises(ts.SearchError, match="before"):
+        trim.decide_round(lambda commands: early, {1: (8, 0.6625), 2: (8, 0.675)}, VDD)
+
+
+@pytest.mark.parametrize("case", ["trim_check_garbled_time.txt", "trim_check_no_time.txt"])
+def test_missing_or_garbled_time_raises(case):
+    with pytest.raises(ts.SearchError):
+        trim.check_reached((CASES / case).read_text(), 2.0e-9)
+
+
+def test_two_times_in_one_read_raise():
+    text = (CASES / "trim_check_good.txt").read_text()
+    with pytest.raises(ts.SearchError):
+        trim.check_reached(text + text, 2.0e-9)
+
+
+def test_aborted_transient_raises_at_a_check():
+    aborted = (CASES / "trim_round_aborted.txt").read_text()
+    with pytest.raises(ts.SearchError, match="ngspice"):
+        trim.decide_round(lambda commands: aborted, {1: (8, 0.6625), 2: (8, 0.675)}, VDD)

@@ -9,8 +9,9 @@ ngspice stopped on the unknown pf_ladder. The bench now lists every block its de
 
 One trim sample stopped because slice 9 had not split its outputs 1.6 ns after CLK rose
 (0.603 and 0.564 V). A comparator left that close to its threshold resolves, but late. A slice
-still undecided at 1.6 ns is now run again to 3.2 ns and then to 6.4 ns, and only one still
-undecided after that fails the bench.
+still undecided at 1.6 ns was then run again to 3.2 ns and then to 6.4 ns, and only one still
+undecided after that failed the bench. The bench now halts one transient at 2.0 ns and resumes it
+to 2.4, 3.2 and 6.4 ns instead of running it again (Trim search and reference ladder, Run time).
 
 The clock generator bench used ``.param vdd`` inside its ``.control`` block, where ngspice cannot
 see it, so every measure failed, and at a 2 ps step over 21 ns it ran out of time. It now reads
