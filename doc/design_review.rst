@@ -263,8 +263,13 @@ now samples both inputs, which changed the architecture, so these cases are kept
      - ``make`` on a clean machine runs the 131-cycle sine with no progress, and its plot needs
        packages that only .ci/run installs.
      - defeats a new user
-     - One requirements file for ``make`` and .ci/run, and a short typical conversion with
-       progress.
+     - requirements.txt, which ``make`` and .ci/run both install. ``make`` runs 20 conversions
+       of the embedded sine at tt (benches/quick.sp through benches/quickstart.py) with a line
+       a clock cycle, prints codes against input and writes build/quick_tt.png. A missing
+       ngspice or signoff stops it with a message naming the tool. ``make sine`` keeps the
+       full sine.
      - ``make`` on a clean clone with an empty HOME.
-     - Not built yet: ``make`` still runs the full sine. Open.
+     - Met. ``make`` on a clean clone with an empty HOME wrote its PNG after 344 s on the 8-core
+       build machine with seven other simulations running, codes within 1 LSB of the input
+       (schematic). With ngspice left off PATH, ``make`` stopped with "missing tool: ngspice".
 
