@@ -15,9 +15,12 @@ rrefn refn vrefn 10
 vsupply supply 0 {vdd}
 vnominal nominal 0 {vrefn}
 
-* 1 mV a conversion, through the converter's 100 ohm source, on past the top tap
+* VIN source resistance, the converter's 100 ohm unless swept (make frontend-source)
+.param rsource=100
+
+* 1 mV a conversion, on past the top tap
 vsig sig 0 pwl(0 0.64 1n 0.64 {1n+cycles*period} 1.08)
-rvin sig vin 100
+rvin sig vin {rsource}
 
 vclock clkin 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
 xclock clk clkin vddb 0 sg13g2_buf_4
@@ -98,6 +101,8 @@ while k <= 31
   let k = k + 1
 end
 echo "worst_offset_mv = $&worst"
+let source_ohms = @rvin[resistance]
+echo "source_ohms = $&source_ohms"
 quit
 .endc
 .end

@@ -81,6 +81,10 @@ Block benches
      - ss_hot
      - 14 s
      -
+   * - settle
+     - tt, ss_hot, ss_cold
+     - 110, 86, 92 s
+     - whole front end, 3.5 conversions at 10 ps steps, beside three other front end runs
    * - aperture
      - ss_hot, ss_cold
      - about 40 s each
@@ -94,6 +98,10 @@ Block benches
      - 48.5 min
      - a make target, not in CI, beside a whole CI run (26 min alone before the front end was
        sampled)
+   * - frontend_check, 440 cycles
+     - tt, ss_hot, ss_cold, ff_hot
+     - 83, 76, 83, 82 min
+     - the four corners side by side on a loaded machine; the bench's time-out is now 170 min
 
 The trim bench keeps the trapezoidal rule: a probe of the power deck took 134 s with trap and
 196 s with gear, and gear was not run on the trim bench itself (benches/trim.py).

@@ -233,11 +233,17 @@ now samples both inputs, which changed the architecture, so these cases are kept
      - Met at tt on the schematic: sine within 1 LSB, ramp 32 codes within 1 LSB, trim
        residual 2.05 to 2.58 mV on ten samples, thresholds at code 1000 0.6 to 1.6 mV above
        taps 1, 16 and 31. The first switch sizes moved the thresholds by up to 37 mV
-       (doc/failures/switch_injection.rst). The front end with a shared VIN at tt puts all 31
-       thresholds 0 to +4 mV from ideal (make frontend-check, see DR7); it has not been run
-       at the other corners, and the source-impedance runs and the settled-node bench have not
-       been run; the offset sigma is 7.7 to 9.0 mV against 6.5 mV. Open, on the pending list
-       (frontend).
+       (doc/failures/switch_injection.rst). The front end with a shared VIN (``make
+       frontend-check``) puts all 31 thresholds 0 to +4.0 mV from ideal at tt, -2.0 to +4.0 mV
+       at ss_hot, -4.0 to +3.0 mV at ss_cold and +3.5 to +6.5 mV at ff_hot. Against the slice
+       benches' untrimmed thresholds (trim bench, nominal devices) the worst tap is 2.31,
+       3.19, 2.56 and 1.22 mV off at tt, ss_hot, ss_cold and ff_hot, so ss_hot misses 3.125 mV
+       by less than the bench's 0.5 mV resolution (doc/failures/frontend_agreement.rst).
+       The runs with VIN through 50 and 200 ohm (``make frontend-source``) are not recorded yet.
+       The settle bench (row frontend_settled) misses at every corner, 3.98, 15.4, 22.6 and
+       1.34 mV at tt, ss_hot, ss_cold and ff_hot against 1.25 mV
+       (doc/failures/frontend_settling.rst), and the offset sigma is 7.7 to 9.0 mV against
+       6.5 mV. Open, on the pending list (frontend, frontend_settled).
    * - DR11
      - At ss_cold a small PMOS switch alone carries the low taps, so tracking is slow there and
        the aperture spreads along the ladder.
@@ -246,10 +252,13 @@ now samples both inputs, which changed the architecture, so these cases are kept
      - The switch's on-resistance at ss_cold, aperture at both slow corners, a full-scale
        falling step at ss_cold.
      - Not met. The PMOS is 2 um, because a wider one moved the thresholds apart, so the switch
-       is 12.4 kohm at 0.65 V at ss_cold (3.2 kohm at 0.8 V, 1.36 kohm at 1.05 V). aperture
-       spreads 79 ps at tt, 192 ps at ss_hot and 273 ps at ss_cold, worst at tap 1, where the
-       switch is weakest; the full-scale step has not been run. Open, on the pending
-       list (frontend).
+       is 11.6 kohm at 0.65 V at ss_cold (4.27, 2.44, 1.71 and 1.34 kohm at 0.75, 0.85, 0.95
+       and 1.05 V, ``make switchres``). aperture spreads 79 ps at tt, 192 ps at ss_hot and
+       273 ps at ss_cold (``make aperture``), worst at tap 1, where the switch is
+       weakest. After the full-scale step the hold nodes are 22.6 mV from settled at ss_cold
+       (settle). A 12 um PMOS with dummies reached 1.94 kohm but spread the thresholds along
+       the ladder by 6.9 to 16.5 mV (doc/failures/frontend_settling.rst). Open, on the pending
+       list (frontend, frontend_settled).
    * - DR12
      - The sampling edge was budgeted against CLK's midpoint, not against the switches' and the
        foot's own thresholds, so at ff_hot the feet could start while the switches conduct.
@@ -257,8 +266,10 @@ now samples both inputs, which changed the architecture, so these cases are kept
      - The far slice's last switch off at least 20 ps before CLK reaches the foot's threshold
        at every corner. SMPB has its own chain with edges of at most 51 ps.
      - The clkgen bench at all four corners prints both crossings at slices 1 and 31.
-     - Met on the schematic (``make clkgen``, every corner): 130, 221, 230 and 87 ps of margin
-       at tt, ss_hot, ss_cold and ff_hot, SMPB edges of 29 to 51 ps.
+     - Met on the schematic (``make clkgen``, every corner, run again with the same result):
+       the far slice's last switch is off 130, 221, 230 and 87 ps before its foot turns on at
+       tt, ss_hot, ss_cold and ff_hot (slice 1: 144, 243, 252 and 97 ps), SMPB edges of 29 to
+       51 ps. frontend_check ran at ff_hot too (DR10).
    * - DR13
      - ``make`` on a clean machine runs the 131-cycle sine with no progress, and its plot needs
        packages that only .ci/run installs.

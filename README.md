@@ -53,6 +53,7 @@ pending list, signoff/pending, with their reasons. A whole CI run takes 51 to 67
 | bubble_eval_order (own) | 0 | 0 at every corner | bubble, all four | met |
 | encoder_delay | 1.2 ns | 1.054 ns | encdelay, ss_hot | met |
 | late_decision_union (own) | 0 | 0 | encdelay, ss_hot | met |
+| frontend_settled (own) | 1.25 mV | 3.98, 15.4, 22.6, 1.34 mV (`signoff sim` only, not yet in a whole CI run) | settle, tt, ss_hot, ss_cold, ff_hot | not met |
 | comparator_decision | 1.2 ns | 0.81 ns, 0.83 ns | cmpdec, ss_hot, ss_cold | met |
 | trim_range | 20 mV | 22.5 to 32.6 mV | trimrange, all four | met |
 | power | 4 mW | 3.10 mW | power, tt | met |
@@ -66,12 +67,15 @@ pending list, signoff/pending, with their reasons. A whole CI run takes 51 to 67
 | sndr, model_agreement | 28 dB, 0.15 LSB | no model yet | | not built |
 | tracker rows | | no tracker yet | | not built |
 
-The sampled front end meets its rows at tt, but some of its own budgets are still open at the
-slow corners (signoff/pending, row frontend). The input switch is 12.4 kohm at 0.65 V at ss_cold
-against 2 kohm, because a wider PMOS switch moved the thresholds by up to 37 mV
-(doc/failures/switch_injection.rst), and the aperture spread (aperture bench) is 79 ps at tt,
-192 ps at ss_hot and 273 ps at ss_cold against 20 ps. With a shared VIN the front end puts all
-31 thresholds 0 to +4 mV from ideal at tt (`make frontend-check`, mid-scale trim). The
+The sampled front end meets the specification's rows at tt, but several of its own budgets are
+open (signoff/pending, rows frontend and frontend_settled, doc/notes_frontend.rst). The input
+switch is 11.6 kohm at 0.65 V at ss_cold against 2 kohm, because a wider PMOS switch moved the
+thresholds apart (doc/failures/switch_injection.rst, doc/failures/frontend_settling.rst), so the
+hold nodes are 4.0 to 22.6 mV from settled after a full-scale step and the aperture spread
+(aperture bench) is 79 ps at tt, 192 ps at ss_hot and 273 ps at ss_cold against 20 ps. With a
+shared VIN the front end puts all 31 thresholds -4.0 to +6.5 mV from ideal over the four corners
+(`make frontend-check`, mid-scale trim), within 2.56 mV of the slice benches except at ss_hot
+(3.19 mV against 3.125 mV). The
 comparator slice is not drawn yet, so no figure comes from an extracted layout.
 
 ## Commands
@@ -91,7 +95,11 @@ signoff 1.6c on the IHP SG13G2 kit installed under $PDK_ROOT.
 
 Other targets: `make sizing` sweeps the gm/ID and delay tables, `make aperture` runs the aperture
 bench at both slow corners, `make clkgen` the clock spines' sampling edge, skew and power at every corner,
-`make frontend-check` the front end against the slice benches, `make netlists` types out the generated netlists and decks.
+`make switchres` the input switch's on-resistance at every corner, `make netlists` types out the
+generated netlists and decks. The front end with a shared VIN takes about 80 minutes a run:
+`make -j4 frontend-check` runs it at the four corners, `make -j2 frontend-source` at tt with VIN
+through 50 and 200 ohm, `make slice-thresholds` the slice benches' untrimmed thresholds with nominal
+devices, and `make frontend-compare` compares them (doc/notes_frontend.rst).
 
 ## Layout of the repository
 
@@ -100,7 +108,7 @@ bench at both slow corners, `make clkgen` the clock spines' sampling edge, skew 
 | cells/ | leaf blocks, one subcircuit a file |
 | netlist/ | front end, encoder and top level, typed out by the scripts beside them |
 | benches/ | ngspice decks, the trim search command and the post scripts |
-| measure/ | code error of a converter record |
+| measure/ | code error of a converter record, front end thresholds against the slice benches |
 | sizing/ | gm/ID and delay tables and the script that sweeps them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, cases and planted faults |
