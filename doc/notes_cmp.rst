@@ -76,7 +76,8 @@ tables in sizing/ behind each size.
 
 The schematic carried 3 fF of estimated wire on each first-stage node until the slice was
 drawn. The drawn slices carry no wire loads in their schematics, and their extraction puts
-18.6 fF on DIP and 19.4 fF on DIN (doc/notes_layout.rst).
+16.1 fF on DIP and 16.7 fF on DIN in pf_cmp_t1, of which about 5 fF lies over the units' own
+bottom plates (doc/notes_layout.rst).
 
 Trim
 ----

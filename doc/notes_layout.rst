@@ -10,37 +10,42 @@ with its two ballast MIMs.
 
 .. image:: layout_pf_cmp.png
 
-The picture is pf_cmp_t25 as drawn by ``make layout``. The slice is 112.4 x 41.6 um
-(4678 um2, the same for all four).
+The picture is pf_cmp_t25 as drawn by ``make layout``. The slice is 112.4 x 44.9 um
+(5041 um2, the same for all four).
 
 Floorplan
 ---------
 
 From the bottom up the slice holds:
 
+- the trim row, NMOS trim switches and the four NMOS halves of the trim inverters, on their own
+  VSS rail over a continuous ptap;
+- the trim channel, Metal3 tracks for the trim switches' drains and the trim code;
 - the capacitor field on Metal5 and TopMetal1, the P side left of the axis and the N side its
   mirror image on the right;
-- the trim channel, Metal3 tracks for the trim switches' drains and the trim code;
-- the trim row, NMOS trim switches and the four NMOS halves of the trim inverters, turned over so
-  that their sources share the VSS rail above;
-- the VSS rail over a continuous ptap;
+- the VSS rail over a continuous ptap, directly on top of the field;
 - the core row: the input pair, the foot, the latch NMOS, the hold-downs and the NMOS sampling
   switches;
 - the core channel;
 - the PMOS row in one NWell: latch tail, latch PMOS, reset devices, PMOS sampling switches and
   the PMOS halves of the trim inverters, turned over under the VDD rail and its ntap.
 
-Every NMOS diffusion lies within 4 um of the ptap and every PMOS diffusion within 3 um of the
-ntap, well inside LU.b's and LU.a's 20 um.
+The field is drawn upside down against the first cut, so that the row of units on DIP and DIN
+is its top row, about 7 um under the core row. The exit of DIP or DIN therefore rises about
+12 um on Metal4 through nothing but the VSS rail, where the first cut climbed 23 um through the
+trim channel and the trim row. In the core channel each exit keeps 0.6 um from the core
+row's stubs. The trim switches reach their bottom plates from below.
+Every NMOS diffusion lies within 4 um of a ptap and every PMOS diffusion within 3 um of the
+ntap, well inside LU.b's and LU.a's 20 um. Both VSS rails are tied to the field's VSS plates on
+Metal5.
 
 Wiring follows one rule throughout. A transistor carries its drains to a Metal1 bar on the
 channel side, its gate to a poly contact on the same side and its sources either straight into
 the rail or to a Metal1 bar on the rail side. The NMOS rows reach their channel on Metal2, the
 PMOS row and the capacitor field on Metal4, and each net has one Metal3 track. TAIL and LAT are
-joined inside their rows by a Metal2 bar along the sources instead, which took about 10 fF off
-TAIL against a track. The exits of HP, HN, DIP and DIN step sideways on Metal4 just above the
-field, so that they never run straight over a Metal2 stub of another net: Metal4 over a trim-code
-stub had coupled 1.2 fF into HP.
+joined inside their rows by a Metal2 bar along the sources instead. The PMOS row keeps its pins
+1.2 um from every exit, because the trim inverters' stubs run down past the exits and through
+the field to the trim channel.
 
 Matching
 --------
@@ -53,8 +58,9 @@ pair on its own side.
 
 The track order in the core channel was chosen for the first-stage nodes. DIP and DIN lie one
 empty track apart, between HP below and HN above with one empty track on each side, and the
-latch outputs and clocks lie above. The extracted slice pf_cmp_t1 gives these node loads from
-the wiring alone (Magic's capacitance, summed over every neighbour):
+latch outputs and clocks lie above. The extracted slices give these node loads from the wiring
+alone (Magic's capacitance, summed over every neighbour, from ``signoff run
+signoff/pemroflash_slice.toml``):
 
 .. list-table::
    :header-rows: 1
@@ -62,37 +68,60 @@ the wiring alone (Magic's capacitance, summed over every neighbour):
    * - Net
      - P side (fF)
      - N side (fF)
+     - first cut, P and N (fF)
    * - DIP, DIN
-     - 18.6
-     - 19.4
-   * - HP, HN
-     - 10.6
+     - 16.1
+     - 16.7
+     - 18.6, 19.4
+   * - DIP, DIN without the units' own bottom plates
      - 11.2
+     - 11.3
+     - 13.7, 14.1
+   * - HP, HN
+     - 10.9
+     - 11.2
+     - 10.6, 11.2
    * - OUTP, OUTN
-     - 7.3
+     - 7.4
      - 7.5
+     - 7.3, 7.5
+   * - LAT
+     - 3.6
+     -
+     - 3.6
+   * - TAIL
+     - 7.9
+     -
+     - 7.9
 
-DIN carries 0.8 fF more than DIP. The xinp devices are the outer two of the pair and the xinn
-devices the inner two, next to the latch, which is the likeliest source; it was not separated
-out. Neither side's node lies next to a clock track.
+pf_cmp_t25 carries 0.1 fF more on each first-stage node. About 4.9 fF of DIP's load lies
+between its TopMetal1 strip and the units' own bottom plates. That part only enlarges each unit
+(about 2.45 fF in place of 2.15 fF, since TopMetal1 must be 1.64 um wide, wider than a unit) and
+does not cost trim step. DIN carries the centring unit's 0.4 fF of the same kind on top. Of the
+rest, about 3.4 fF lies in the field (the node's strip beside the ballast's VSS plate, the dummy
+rows and the substrate) and the remainder in the core: the 25 um Metal3 track from one half of
+the pair to the other, the pair's drain strips beside TAIL, and HP, which lies two tracks below.
+The goal of about 7 fF a node was not reached (doc/failures/layout_trim_step.rst).
+
+CLK reaches HP and HN alike (0.07 and 0.10 fF). With the pair joined at the axis, the HN exit
+rose along the foot's CLK stub and took 0.85 fF from CLK, about 15 mV of offset, so that order
+was taken back.
 
 The trim units of each side form one array of two rows, the DIP row (top plates on one TopMetal1
-strip, bottom plates one Metal5 plate per bit) and above it the row of units to VSS (top plates
+strip, bottom plates one Metal5 plate per bit) and under it the row of units to VSS (top plates
 one TopMetal1 strip per bit, on one VSS plate). Each bit's two rows are joined by a TopVia1 in the
 gap between them, where its Metal4 exit also leaves. Dummy units, both plates on VSS, line the
 array above and below and close its outer end, and the P side carries a dummy pair where the N
 side has its centring unit, so both sides see the same neighbours. LVS drops the dummies as
-shorted.
-
-TopMetal1 must be 1.64 um wide, which is wider than a unit. Each unit therefore carries about
-0.3 fF of top plate over its own bottom plate beyond the MIM, so a unit on DIP loads DIP with
-about 2.45 fF in place of 2.15 fF, which enlarges each trim step a little rather than diluting
-it.
+shorted. The dummy row next to the node's strip stands 3.64 um from it instead of the minimum
+1.64 um, and the dummy row's VSS plate ends under the dummy units instead of reaching to the
+node's strip.
 
 Results
 -------
 
-All figures below come from the extracted slices unless a row says schematic.
+All figures below come from the extracted slices unless a row says schematic. The first cut's
+figures are in doc/failures/layout_trim_step.rst.
 
 .. list-table::
    :header-rows: 1
@@ -107,50 +136,47 @@ All figures below come from the extracted slices unless a row says schematic.
      - match for pf_cmp_t1, pf_cmp_t7, pf_cmp_t17 and pf_cmp_t25
      - same run
    * - wiring capacitance, all nets
-     - 221 fF a slice
+     - 212 fF a slice (first cut 221 fF)
      - same run
    * - comparator_decision, ss_hot (tap 1, tap 31)
-     - 1.145 ns (1.145, 1.105), limit 1.2 ns, no wrong decision
+     - 1.151 ns (1.151, 1.092), limit 1.2 ns, no wrong decision (first cut 1.145 ns)
      - same run
    * - comparator_decision, ss_cold (tap 1, tap 31)
-     - 1.140 ns (1.140, 1.096), limit 1.2 ns, no wrong decision
+     - 1.180 ns (1.180, 1.092), limit 1.2 ns, no wrong decision (first cut 1.140 ns)
      - same run
    * - energy a decision, ss_hot (tap 1, tap 31)
-     - 203 and 221 fJ, budget 200 fJ
+     - 196 and 215 fJ, budget 200 fJ
      - same run
-   * - decision at tt
-     - 0.717 ns, no wrong decision
-     - ``signoff sim signoff/pemroflash_slice.toml cmpdec --corner tt``
    * - decision at tt, schematic
      - 0.509 ns, no wrong decision
      - ``signoff sim signoff/pemroflash.toml cmpdec --corner tt --schematic``
-   * - trim reach at tt, up and down (taps 1, 16, 31)
-     - 20.8 and 23.3 mV, limit 20 mV (schematic 29.3 mV)
-     - ``signoff sim signoff/pemroflash.toml trimrange --corner tt``
-   * - trim step at tt (taps 1, 16, 31)
-     - 2.45 to 4.00 mV, design range 3.5 to 5 mV (schematic 3.81 to 4.89 mV)
-     - same run
    * - trim reach at ss_cold, up and down (taps 1, 16, 31)
-     - 16.2 and 17.9 mV, limit 20 mV (schematic 22.5 mV)
-     - same, ``--corner ss_cold``
+     - 16.75 and 19.34 mV, limit 20 mV (first cut 16.2 and 17.9 mV, schematic 22.5 mV); steps
+       1.89 to 4.28 mV; mid-scale code within 1.1 mV of its tap
+     - ``signoff sim signoff/pemroflash.toml trimrange --corner ss_cold``
+   * - trim reach and step at tt (taps 1, 16, 31)
+     - 21.72 and 25.06 mV, limit 20 mV (first cut 20.8 and 23.3 mV, schematic 29.3 mV); steps
+       2.45 to 5.41 mV against the design range of 3.5 to 5 mV (first cut 2.45 to 4.00 mV)
+     - same, ``--corner tt``
 
-The decision row is met, but not the design target of 1.0 ns at ss. At ss the slower of the two
-polarities sets the figure (1.145 against 1.005 ns at tap 1, ss_hot), which points to an offset
-of a few millivolts in the drawn slice itself. Most of the 40% that the layout adds at tt comes
-from the latch outputs. We reran the extracted tt deck of the run above with some parasitic
-capacitors taken out: without those on OUTP, OUTN and LAT it decided in 0.558 ns, without those
-on DIP and DIN in 0.761 ns (slower, although the first stage integrated in 297 ps instead of
-411 ps). The next layout step is therefore a tighter latch, with the NMOS and PMOS latch devices
-facing each other across a short channel of their own.
+The decision row is met with 20 ps to spare at ss_cold, and the design target of 1.0 ns at ss is
+not met. At ss the slower of the two polarities sets the figure (1.151 against 0.993 ns at tap
+1, ss_hot), which points to an offset of a few millivolts in the drawn slice itself, as in the
+first cut. The decision at tt on the extraction was not rerun. On the first cut we reran the
+extracted tt deck with some parasitic capacitors taken out: without those on OUTP, OUTN and LAT
+it decided in 0.558 ns instead of 0.717 ns, without those on DIP and DIN in 0.761 ns (slower,
+although the first stage integrated in 297 ps instead of 411 ps). The latch outputs are
+therefore still the next layout step, with the NMOS and PMOS latch devices facing each other
+across a short channel of their own. They were not shortened here.
 
-The trim suffers more. The 16 fF of wiring that each first-stage node carries beyond the
-schematic's 3 fF is almost twice the largest ballast (6.25 um2, about 9.4 fF), so the step
-shrank to 2.45 to 4.00 mV at tt and to 1.98 to 3.25 mV at ss_cold, and the reach at ss_cold fell
-to 16.2 mV up and 17.9 mV down (``signoff sim signoff/pemroflash.toml trimrange --corner
-ss_cold``, extracted; the schematic reached 22.5 mV). trim_range needs 20 mV, so with the layout
-keys in signoff/pemroflash.toml that row fails at ss_cold; it stands in signoff/pending, and
-doc/failures/layout_trim_step.rst gives the cause. The trim bench and the whole-converter
-benches have not been rerun on the extraction.
+The trim still falls short. The wiring that dilutes the step came down from about 13.7 to
+11.2 fF a node, against the 3 fF that the schematic assumed, and the reach at ss_cold rose only
+from 16.2 to 16.75 mV up (tap 1) and from 17.9 to 19.34 mV down. trim_range needs 20 mV, so with
+the layout keys in signoff/pemroflash.toml that row fails at ss_cold. It stands in
+signoff/pending, and doc/failures/layout_trim_step.rst gives the cause, the attempts and what
+is left. Larger trim units were tried and taken back, because they slowed the decision past the
+limit. At tt the steps now spread further than before: the largest, 5.41 mV where bit 3 turns
+on at tap 31, is over the design range, while tap 1 still steps by as little as 2.45 mV.
 
 Sign-off configuration
 ----------------------
@@ -162,7 +188,7 @@ includes ``cells/pf_ladder.spice`` and ``cells/pf_clkgen.spice`` itself, and a c
 does list them (``signoff/pemroflash.toml``) replaces those copies with its own cells. In
 ``signoff/pemroflash.toml`` the four slices carry the same layout key, so every converter bench
 now simulates the extracted slices. Of those benches only cmpdec and trimrange have been run on
-the extraction.
+the extraction. The trim bench (trim_error) has not been rerun on this layout.
 
 The layout fault ``tests/faults/hold_capacitor_narrow.patch`` draws the N side's hold capacitor
 5.0 um wide. The slice configuration remakes the layout with it (``make layout``) and expects LVS

@@ -205,6 +205,16 @@ def mim(drawing, x0, y0, width, length):
             drawing.rect(VMIM, x0 + dx, y0 + dy, x0 + dx + 0.42, y0 + dy + 0.42)
 
 
+# The field is drawn upside down about this line, which puts the row of units on the first-stage
+# node at its top, next to the rows, and keeps that node's exit short.
+FIELD_TOP = 10.205
+# The dummy row beside the node's row stands this far beyond the minimum TopMetal1 spacing. Its
+# strip runs the whole array beside the node's strip, and the 2 um took 0.75 fF off DIP.
+DUMMY_GAP = 2.0
+FIELD_BOTTOM = -3.88 - DUMMY_GAP
+FIELD_FLIP = FIELD_TOP + FIELD_BOTTOM
+
+
 class Half:
     """One side of the capacitor field, drawn in a frame whose x runs outward from the slice's axis."""
 
@@ -213,17 +223,21 @@ class Half:
         self.exits = {}
 
     def rect(self, layer, x0, y0, x1, y1):
-        self.drawing.rect(layer, self.side * x0, y0, self.side * x1, y1)
+        self.drawing.rect(layer, self.side * x0, FIELD_FLIP - y0, self.side * x1, FIELD_FLIP - y1)
 
     def metal(self, level, *box):
         self.rect((METAL[level], 0), *box)
 
     def mim(self, x0, y0, width, length):
+        y0 = FIELD_FLIP - y0 - length
         if self.side > 0:
             mim(self.drawing, x0, y0, width, length)
         else:
             # mirror the via grid with the capacitor
             mim(self.drawing, -x0 - width, y0, width, length)
+
+    def exit(self, net, x, y):
+        self.exits[net] = (x, FIELD_FLIP - y)
 
     def topvia(self, x, y):
         self.rect(VIA[5], x - 0.21, y - 0.21, x + 0.21, y + 0.21)
@@ -243,13 +257,13 @@ class Half:
         self.topvia(1.61, 4.6)
         self.metal(5, 1.30, 3.70, 1.92, 4.91)
         self.via4(1.61, 3.835)
-        self.exits[hold] = (1.61, 3.835)
+        self.exit(hold, 1.61, 3.835)
 
         # first-stage node: exit, ballast, and the strip over the units
         self.topvia(10.84, 0.57)
         self.metal(5, 10.53, -0.40, 11.15, 0.88)
         self.via4(10.84, -0.205)
-        self.exits[node] = (10.84, -0.205)
+        self.exit(node, 10.84, -0.205)
         side = self.ballast
         self.mim(12.7, 0, side, side)
         self.metal(6, 12.45, -0.245, 12.95 + side, 0.245 + side)
@@ -285,23 +299,23 @@ class Half:
             else:
                 self.metal(6, first - 0.25, 3.035, right + 0.25, 6.57)
                 self.via4(first + 0.895, 3.665)
-                self.exits[net] = (first + 0.895, 3.665)
+                self.exit(net, first + 0.895, 3.665)
 
         # dummy rows above and below, and the dummy column at the outer end
         for x0 in [x for _, group in columns for x in group] + [edge]:
             self.mim(x0, 8.455, 1.14, 1.15)
-            self.mim(x0, -3.28, 1.14, 1.15)
+            self.mim(x0, -3.28 - DUMMY_GAP, 1.14, 1.15)
         self.mim(edge, 0, 1.14, 1.15)
         self.mim(edge, 5.175, 1.14, 1.15)
         outer = end + 1.6
         self.metal(5, 16.8, 4.575, outer, 10.205)
-        self.metal(5, 12.1, -3.88, outer, -1.2)
-        self.metal(5, 12.1, -1.2, 13.3 + BALLAST_SLOT, 0.6 + side)
-        self.metal(5, edge - 0.6, -3.88, outer, 10.205)
+        self.metal(5, 12.1, FIELD_BOTTOM, outer, -1.53 - DUMMY_GAP)
+        self.metal(5, 12.1, -1.53 - DUMMY_GAP, 13.3 + BALLAST_SLOT, 0.6 + side)
+        self.metal(5, edge - 0.6, FIELD_BOTTOM, outer, 10.205)
         self.metal(6, 17.15, 8.21, outer, 9.85)
-        self.metal(6, 17.15, -3.525, outer, -1.885)
-        self.metal(6, edge - 0.25, -3.525, outer, 9.85)
-        for y in (-2.7, -0.7, 0.6, 2.0, 3.4, 4.8, 6.2, 7.6, 9.0):
+        self.metal(6, 17.15, -3.525 - DUMMY_GAP, outer, -1.885 - DUMMY_GAP)
+        self.metal(6, edge - 0.25, -3.525 - DUMMY_GAP, outer, 9.85)
+        for y in (-2.7 - DUMMY_GAP, -0.7, 0.6, 2.0, 3.4, 4.8, 6.2, 7.6, 9.0):
             self.topvia(end + 0.91, y)
         return end + 1.6
 
@@ -410,7 +424,7 @@ def draw(first_tap):
         reach = half.draw(node, bits)
         for net, (x, y) in half.exits.items():
             field[net] = (side * x, y)
-    field_top = 10.205
+    field_top, field_bottom = FIELD_TOP, FIELD_BOTTOM
 
     # rows in x
     rows = {
@@ -418,17 +432,19 @@ def draw(first_tap):
         "core": row_positions(devices(CORE_CENTER), devices(CORE_P), devices(CORE_N), 0.45),
     }
 
-    # The exits of the hold and first-stage nodes step aside, just above the field, to a line
-    # that no Metal2 stub of the NMOS rows runs under: Metal4 straight over Metal2 coupled
-    # 1.2 fF from HP into TR0.
-    under = [x for key in rows for device, left, mirror in rows[key] for _, x, _ in frame_pins(device, left, mirror)]
+    # The exits of the hold and first-stage nodes rise straight from the field to the core
+    # channel, past nothing but the VSS rail. In the channel they keep 0.6 um from the core row's
+    # stubs: an exit that rose along the foot's CLK stub took 0.85 fF from CLK into HN against
+    # 0.09 fF into HP, about 15 mV of offset.
+    under = [x for device, left, mirror in rows["core"] for net, x, _ in frame_pins(device, left, mirror)
+             if net not in LOCAL]
     jogs = {}
     for net in ("HP", "HN", "DIP", "DIN"):
         start = field[net][0]
         outward = 1 if start > 0 else -1
         for step in range(200):
-            # try outward and inward in turn, 50 nm further each time
-            x = start + outward * (step // 2) * 0.05 * (1 if step % 2 else -1)
+            # outward first, then inward, 50 nm at a time
+            x = start + outward * 0.05 * (step if step < 100 else 99 - step)
             if all(abs(x - other) >= 0.6 for other in under) and \
                     all(abs(x - other) >= 0.8 for name, (other, _) in field.items() if name != net):
                 break
@@ -438,8 +454,9 @@ def draw(first_tap):
         field[net] = (x, field[net][1])
     exits_x = [x for x, _ in field.values()] + list(jogs.values())
 
-    # The PMOS stubs keep 1.2 um from the exits: the trim inverters' stubs run down past every
-    # exit, and at 0.5 um one beside the DIP exit coupled 1.6 fF into TR0.
+    # The trim inverters' stubs run down from the PMOS row, past the exits and through the field
+    # to the trim channel, so the PMOS row keeps its pins 1.2 um from every exit: at 0.5 um one
+    # beside the DIP exit coupled 1.6 fF into TR0.
     rows["pmos"] = row_positions(devices(P_CENTER), devices(P_P), devices(P_N), 0.45, exits_x, 1.2)
     pins = {key: [pin for device, left, mirror in placed for pin in frame_pins(device, left, mirror)]
             for key, placed in rows.items()}
@@ -452,26 +469,28 @@ def draw(first_tap):
         (net, x) for key in ("core", "pmos") for net, x, _ in pins[key] if net in core_nets and net not in LOCAL] + [
         (net, x) for net, (x, _) in field.items() if net in core_nets])
 
-    # rows in y, from the field up: trim channel, trim row (turned over), VSS rail, core row,
-    # core channel, PMOS row (turned over), VDD rail
-    trim_channel = field_top + 0.4
-    base_t = trim_channel + TRACK_PITCH * trim_count + 0.3 + 0.3 + 0.97
-    base_n = base_t + (RAIL[1] - RAIL[0]) - 2 * RAIL[1]
+    # rows in y: trim row and its VSS rail under the trim channel, the field, then the VSS rail,
+    # core row, core channel, PMOS row (turned over) and VDD rail
+    trim_channel = field_bottom - 0.4
+    lowest = max(device.height for device, _, _ in rows["trim"])
+    base_t = trim_channel - TRACK_PITCH * trim_count - 0.3 - lowest - 0.97
+    base_n = field_top + 0.5 - RAIL[0]
     tallest = max(device.height for device, _, _ in rows["core"])
     core_channel = base_n + tallest + 0.97 + 0.3
     highest = max(device.height for device, _, _ in rows["pmos"])
     base_p = core_channel + TRACK_PITCH * core_count + 0.3 + highest + 0.97
-    track_y = {net: trim_channel + TRACK_PITCH * (i + 0.5) for net, i in trim_index.items()}
+    track_y = {net: trim_channel - TRACK_PITCH * (i + 0.5) for net, i in trim_index.items()}
     track_y |= {net: core_channel + TRACK_PITCH * (i + 0.5) for net, i in core_index.items()}
     rail_y = base_n + sum(RAIL) / 2
+    trim_rail_y = base_t + sum(RAIL) / 2
 
     placed_pins = []
-    for key, base, sign in (("trim", base_t, -1), ("core", base_n, 1), ("pmos", base_p, -1)):
+    for key, base, sign in (("trim", base_t, 1), ("core", base_n, 1), ("pmos", base_p, -1)):
         for device, left, mirror in rows[key]:
             for net, x, y in place(drawing, device, left, mirror, base, sign):
                 placed_pins.append((key, net, x, y))
 
-    # VSS ties from the field to the rail, clear of every Metal4 that passes the rail
+    # VSS ties from the field to both rails, clear of every Metal4 that passes a rail
     passing = exits_x + [x for key, net, x, _ in placed_pins
                          if key == "pmos" and net in trim_nets or net == "VSS"]
 
@@ -484,17 +503,22 @@ def draw(first_tap):
         if len(beside) < 2:
             raise SystemExit("no room to tie a hold capacitor's plate")
         ties += [beside[0], beside[-1]]
+    trim_pins = [x for key, _, x, _ in placed_pins if key == "trim"]
     for x in ties:
         # the ties beside the axis also take the hold capacitors' bottom plates
-        start = 7.0 if abs(x) < 9 else field_top - 0.5
-        drawing.metal(5, x - 0.4, start, x + 0.4, rail_y + 0.4)
+        near = abs(x) < 9
+        drawing.metal(5, x - 0.4, FIELD_FLIP - 7.5 if near else field_top - 0.5, x + 0.4, rail_y + 0.4)
         drawing.stack(x, rail_y, 1, 5)
+        if all(abs(x - other) > 0.8 for other in trim_pins):
+            drawing.metal(5, x - 0.4, trim_rail_y - 0.4, x + 0.4, FIELD_FLIP - 7.5 if near else field_bottom + 0.5)
+            drawing.stack(x, trim_rail_y, 1, 5)
 
     # rails, ties and wells
     left, right = -reach - 0.5, reach + 0.5
+    drawing.metal(1, left, base_t + RAIL[0], right, base_t + RAIL[1])
     drawing.metal(1, left, base_n + RAIL[0], right, base_n + RAIL[1])
     drawing.metal(1, left, base_p - RAIL[0], right, base_p - RAIL[1])
-    for base, sign, implant in ((base_n, 1, True), (base_p, -1, False)):
+    for base, sign, implant in ((base_t, 1, True), (base_n, 1, True), (base_p, -1, False)):
         low, high = sorted((base + sign * TIE[0], base + sign * TIE[1]))
         drawing.rect(ACTIV, left + 0.5, low, right - 0.5, high)
         if implant:
@@ -530,11 +554,11 @@ def draw(first_tap):
                 drawing.metal(2, x - 0.1, min(y, bus) - 0.145, x + 0.1, max(y, bus) + 0.145)
             continue
         if net == "VSS":
-            # a gate held off: straight up to the rail
+            # a gate held off: straight down to the trim row's rail
             for x, y, _ in found:
                 drawing.via(1, x, y)
-                drawing.metal(2, x - 0.1, y - 0.145, x + 0.1, rail_y + 0.145)
-                drawing.via(1, x, rail_y)
+                drawing.metal(2, x - 0.1, trim_rail_y - 0.145, x + 0.1, y + 0.145)
+                drawing.via(1, x, trim_rail_y)
             continue
         y_track = track_y[net]
         low, high = (trim_spans if net in trim_nets else core_spans)[net]
