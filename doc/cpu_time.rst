@@ -214,3 +214,40 @@ spec group took 3680 s and the faults 354 s, and every figure matched the runs a
 715 s a sample (100 min in all), bubble 434 to 511 s, power 510 s, ramp500 466 and 501 s,
 encdelay 326 s, trimrange 315 to 362 s, cmpdec 26 and 31 s. At this machine's speed the same
 work on 2 cores would take about 180 minutes, over the 120 allowed; the cut is still open.
+
+A third clean-clone run on that machine, at the commit that types out the slice benches' clock
+bed, ended SIGNOFF OPEN after 64.8 minutes and 335 minutes of CPU (user 20048 s, system 36 s);
+the spec group took 3532 s and the faults 350 s, with the same figures.
+
+Runs added since
+----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Run
+     - Where
+     - Time
+   * - trim, one sample, after the rounds halt and resume for late slices
+     - ten samples at tt, two at a time beside three other simulations
+     - 364 to 410 s of ngspice CPU a sample, against 480 to 630 s in the CI run above
+       (doc/notes_trim.rst)
+   * - power on the drawn slices' first cut, extracted
+     - tt, beside seven other simulations
+     - 766 s (3.99 mW, against 3.10 mW on the schematic); not in CI
+   * - ``make`` (20-conversion sine with its plot)
+     - tt, clean clone, empty HOME, beside seven other simulations
+     - 344 s
+   * - crossings, five benches at six conditions
+     - ``make -k -j2 crossings``
+     - about 22 minutes of one core a condition, 130 in all
+
+The converter's benches do not simulate the drawn slices yet (signoff/pending, layout). The one
+power run on the extraction took about 1.4 times the schematic's time beside the same load, so
+with every converter bench on the extraction CI would need roughly 150 more minutes of CPU.
+
+The cut to about 200 core-minutes is still open. The four corner ramps (128 conversions each,
+as the ramp_codes row is written) and the sine take about 160 of the 335 minutes, the ten trim
+samples about 65 after the change above, and the bubble bench with its planted fault about 50.
+On 2 cores the run would take about 165 minutes, over the 120 allowed.

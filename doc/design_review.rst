@@ -6,7 +6,7 @@ recomputing its budgets. A second review of the plan and the specification added
 R1 to R5 below, and a review of the first whole converter added DR10 to DR13, which replaced its
 input network with sampled inputs. Each row gives the failing case, how much it matters, the fix that is now in the
 design, the test or run that covers it and where it stands. Figures name the run that made them
-and all come from the schematic, since nothing is drawn yet.
+and come from the schematic; the drawn slice's figures are in doc/notes_layout.rst.
 
 First review
 ------------
