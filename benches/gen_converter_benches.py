@@ -20,10 +20,11 @@ RAMP = """vsig sig 0 pwl(0 0.6375 1n 0.6375 {{1n+{cycles}*period}} 1.0625)
 vdir dirin 0 {{vdd}}
 """
 
-RECORD = f"""
+def record(steps="run"):
+    return f"""
 .control
 save {RECORDED}
-run
+{steps}
 linearize {RECORDED}
 set wr_singlescale
 set wr_vecnames
@@ -31,6 +32,9 @@ wrdata record.txt {RECORDED}
 quit
 .endc
 """
+
+
+RECORD = record()
 
 # power over 32 conversions after two settling cycles; the bench drivers sit on vddb
 POWER = """
@@ -52,18 +56,7 @@ def progress_record(period_ns, cycles):
         if cycle < cycles:
             steps.append(f"stop when time > {1 + (cycle + 1) * period_ns}n")
         steps.append("resume")
-    steps = "\n".join(steps)
-    return f"""
-.control
-save {RECORDED}
-{steps}
-linearize {RECORDED}
-set wr_singlescale
-set wr_vecnames
-wrdata record.txt {RECORDED}
-quit
-.endc
-"""
+    return record("\n".join(steps))
 
 
 DECKS = {

@@ -72,6 +72,16 @@ def ideal_codes(vin, vrefn):
     return np.clip(np.floor((vin - vrefn) / LSB), 0, CODES - 1).astype(int)
 
 
+def checked(codes, edges):
+    codes = np.asarray(codes)
+    edges = np.asarray(edges)
+    if len(codes) != len(edges):
+        raise RecordError("codes and edges differ in length")
+    if np.any((codes < 0) | (codes >= CODES)):
+        raise RecordError("code out of range")
+    return codes, edges
+
+
 def evaluate(time, vin, edges, codes, vrefn, window_ns=WINDOW_NS, step_ns=STEP_NS):
     """Worst code error at the one sampling delay that best fits the record.
 
@@ -79,12 +89,7 @@ def evaluate(time, vin, edges, codes, vrefn, window_ns=WINDOW_NS, step_ns=STEP_N
     delay on the window's edge means the record does not fit, so it is an error. A record whose
     input moves less than a quarter LSB across the window is taken at the window's centre.
     """
-    codes = np.asarray(codes)
-    edges = np.asarray(edges)
-    if len(codes) != len(edges):
-        raise RecordError("codes and edges differ in length")
-    if np.any((codes < 0) | (codes >= CODES)):
-        raise RecordError("code out of range")
+    codes, edges = checked(codes, edges)
     kept = codes[DROPPED:]
     sample_edges = edges[DROPPED - 1:-1]
     if len(kept) < 4:
@@ -136,12 +141,7 @@ def worst_over_window(time, vin, edges, codes, vrefn, window_ns=WINDOW_NS, step_
     its fit is decided by the tie-break alone. The largest error found anywhere in the window
     is kept instead.
     """
-    codes = np.asarray(codes)
-    edges = np.asarray(edges)
-    if len(codes) != len(edges):
-        raise RecordError("codes and edges differ in length")
-    if np.any((codes < 0) | (codes >= CODES)):
-        raise RecordError("code out of range")
+    codes, edges = checked(codes, edges)
     kept = codes[DROPPED:]
     if len(kept) < 4:
         raise RecordError("too few conversions")
