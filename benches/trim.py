@@ -21,8 +21,15 @@ MV = 1e-3
 # search windows and counts
 SPAN = 32 * MV
 NEAR_SPAN = 8 * MV
-RESOLUTION = 0.05 * MV
-BEFORE_RESOLUTION = 0.125 * MV
+
+# Each threshold is printed as the middle of its last bracket, so it is off by at most half the
+# resolution. The trimmed thresholds end in 0.125 mV (seven halvings of 16 mV, the first at the
+# ideal and already decided by the code search), so a residual is within 0.0625 mV, far inside
+# a trim step (about 4.5 mV at tt) and trim_error's 3.75 mV. Two codes whose distances from the
+# ideal differ by less than 0.125 mV can swap, and the one kept is then at most 0.125 mV further
+# out. The untrimmed threshold ends in 0.5 mV (seven halvings of 64 mV), since it is only printed.
+RESOLUTION = 0.125 * MV
+BEFORE_RESOLUTION = 0.5 * MV
 
 # A threshold outside its window is followed outward this many times (to 248 mV from the ideal
 # for a near window), so that a slice beyond the trim's reach still prints its error. The near

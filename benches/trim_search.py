@@ -43,10 +43,19 @@ def check_decision(decision):
     return decision
 
 
+def halvings(width, resolution):
+    """Halvings that bring a bracket of width down to resolution or below."""
+    if width <= 0 or resolution <= 0:
+        raise SearchError("bracket width and resolution must be positive")
+    # A width that is a power of two times the resolution must not earn an extra halving from
+    # rounding (64 mV / 0.5 mV is 7, not 8).
+    return max(0, math.ceil(math.log2(width / resolution) - 1e-9))
+
+
 def bisect(code, low, high, resolution):
     """Halves [low, high] to resolution; returns the bracket and which ways it moved."""
     seen_above = seen_below = False
-    while high - low > resolution:
+    for _ in range(halvings(high - low, resolution)):
         middle = 0.5 * (low + high)
         if check_decision((yield code, middle)):
             high, seen_above = middle, True
@@ -176,8 +185,7 @@ def trim_slice(ideal, rising, span, near_span, resolution, before_resolution=Non
 
 def search_rounds(span, resolution, widenings=0):
     """Most requests that threshold_search() can make."""
-    halvings = math.ceil(math.log2(2 * span / resolution))
-    return 2 * halvings + 2 * widenings + 1
+    return 2 * halvings(2 * span, resolution) + 2 * widenings + 1
 
 
 def slice_rounds(span, near_span, resolution, before_resolution=None, widenings=0):

@@ -70,9 +70,10 @@ Block benches
      - 60 conversions with the real pf_evaltime
    * - trim, one mismatch sample
      - tt
-     - 437 to 555 s
-     - 29 search rounds on the slice bed, ten samples five at a time beside three converter
-       runs (``--samples 10 -j 5``), about 85 core-minutes in all
+     - 261 to 371 s
+     - 22 search rounds on the slice bed, ten samples two at a time beside two to six other
+       simulations (``--samples 10 -j 2``), 50.5 core-minutes in all (Trim search and reference
+       ladder, Run time)
    * - trimrange
      - ss_cold
      - 1.3 min

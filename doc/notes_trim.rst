@@ -26,10 +26,18 @@ reset, halts the transient at 2.0 ns and reads the output levels there.
 Each slice runs its own search (benches/trim_search.py), and the slices move in lockstep, one
 request each per round:
 
-1. The untrimmed threshold at code 1000, bisected to 0.125 mV in a 32 mV window.
+1. The untrimmed threshold at code 1000, bisected to 0.5 mV within 32 mV of the ideal.
 2. The four bits from the MSB on the comparator's decision at the ideal threshold.
-3. The thresholds at the code found and at the next one, bisected to 0.05 mV, and the nearer of
-   the two is kept.
+3. The thresholds at the code found and at the next one, bisected to 0.125 mV within 8 mV of the
+   ideal, and the nearer of the two is kept.
+
+A sample takes 22 rounds: seven halvings for the untrimmed threshold, three new code decisions
+(code 1000 at the ideal was the first halving) and six halvings for each trimmed threshold (its
+first point, at the ideal, is a code decision). Each threshold is printed as the middle of its
+last bracket, so a residual is within 0.0625 mV of the true one and an untrimmed error within
+0.25 mV. That is small against a trim step of about 4.5 mV at tt and the 3.75 mV of trim_error.
+When the two codes lie within 0.125 mV of the same distance from the ideal, either can be kept,
+and the one kept is then at most 0.125 mV further out than the other.
 
 A request already decided is never simulated again. A threshold outside its window is followed
 outward in doubling steps (at most four) and then bisected, so a slice beyond the trim's reach
@@ -47,29 +55,33 @@ error_before_mv (the worst untrimmed error, row trim_error_before).
 Results
 -------
 
-The figures below come from ``signoff sim`` of the trim bench at tt (1.2 V, 27 C) with the ten
-mismatch samples that the row names (``--samples 10``, signoff's fixed seeds, five at once on
-the 8-core machine beside three converter runs), schematic, with the sampled front end (40 fF
-hold capacitors, the 8 um pair, the graded ballast of netlist/gen_levels.py).
+The figures below come from ``signoff sim signoff/pemroflash.toml trim --corner tt --samples 10
+-j 2 --out /tmp/trimfast/final10``, the 22-round search at tt (1.2 V, 27 C) with signoff's fixed
+seeds, on the schematic with the sampled front end (40 fF hold capacitors, the 8 um pair, the
+graded ballast of netlist/gen_levels.py). The columns marked CI are from the CI run at commit
+90f9469 (``.ci/run``), which still used the 29-round search. Times are ngspice's CPU time as the
+bench prints it, with other simulations sharing the machine.
 
-=========  ===================  ==================  ======  ==================
-Sample     error_before_mv      error_after_mv      Rounds  ngspice time
-=========  ===================  ==================  ======  ==================
-1          15.44                2.20                29      477 s
-2          24.84                2.14                29      555 s
-3          13.28                2.20                29      488 s
-4          18.72                2.58                29      468 s
-5          20.59                2.23                29      518 s
-6          25.19                2.14                29      437 s
-7          12.84                2.08                29      462 s
-8          15.97                2.05                29      552 s
-9          19.56                2.11                29      477 s
-10         16.09                2.23                29      444 s
-=========  ===================  ==================  ======  ==================
+======  ===============  ===============  ==============  ==============  =======  =======
+Sample  error_before_mv  error_before_mv  error_after_mv  error_after_mv  CPU      CPU
+        in CI                             in CI                           in CI
+======  ===============  ===============  ==============  ==============  =======  =======
+1       15.59            15.75            2.33            2.31            383 s    354 s
+2       24.84            24.75            2.48            2.44            364 s    330 s
+3       13.28            13.25            2.45            2.44            357 s    307 s
+4       18.66            18.75            2.77            2.81            388 s    370 s
+5       20.53            20.75            2.42            2.44            354 s    286 s
+6       25.44            25.25            2.36            2.31            357 s    267 s
+7       12.78            12.75            2.27            2.31            367 s    270 s
+8       15.44            15.25            2.23            2.19            365 s    261 s
+9       19.56            19.75            2.27            2.31            361 s    298 s
+10      16.19            16.25            2.27            2.31            352 s    288 s
+======  ===============  ===============  ==============  ==============  =======  =======
 
-The row trim_error (3.75 mV) is met on every sample, worst 2.58 mV. The residuals are set by the
-code steps (3.8 to 4.9 mV at tt in trimrange), since the nearer of two codes is kept. Every
-untrimmed threshold lies within 25.2 mV of its ideal, inside the 29.3 mV reach at tt.
+The row trim_error (3.75 mV) is met on every sample, worst 2.81 mV (sample 4, slice 13). The
+residuals are set by the code steps (3.50 to 6.50 mV in this run), since the nearer of two codes
+is kept. Every untrimmed threshold lies within 25.3 mV of its ideal, inside the 29.3 mV reach
+that trimrange measured at tt.
 
 Run time
 --------
@@ -178,11 +190,111 @@ Every printed line of every sample other than the times is the same as in the CI
 steps, residuals, untrimmed errors, error_after_mv, error_before_mv and rounds. Both changes keep
 every request and decision of the search as it was.
 
-A sample still takes about 6.5 minutes, short of the 4 minutes that were aimed at. What is left
-is 29 rounds of an operating point and a 2 ns transient, which the two changes do not touch. Fewer
-rounds, or a window that reorders the requests, must wait until a slice's threshold no longer
-follows its SR latch's starting state, and a looser reltol moves the thresholds by more than the
-search resolves.
+A sample still took about 6.5 minutes after these two changes. What was left was 29 rounds of an
+operating point and a 2 ns transient, and the coarser brackets below took out seven of them.
+
+Coarser brackets
+~~~~~~~~~~~~~~~~
+
+The search bisected the untrimmed threshold to 0.125 mV and the trimmed thresholds to 0.05 mV,
+29 rounds a sample. It now stops at 0.5 and 0.125 mV (see Trim search for the reasoning), 22
+rounds a sample. The bisection now counts its halvings from the window and the resolution,
+because comparing the bracket's width with the resolution in floating point had added a tenth
+halving to the untrimmed search (the round that the trial of one round fewer, above, took out).
+
+Samples 1 and 2 ran both ways, one after the other at a similar load, with ``signoff sim
+signoff/pemroflash.toml trim --corner tt --samples 2 -j 2`` (run folders /tmp/trimfast/base2
+before the change and /tmp/trimfast/after2 after it, schematic):
+
+======  ======  ==========  ===========  ============
+Sample  Rounds  Late reads  ngspice CPU  Per round
+======  ======  ==========  ===========  ============
+1       29      6           403.7 s      13.9 s
+1       22      2           286.5 s      13.0 s
+2       29      5           383.7 s      13.2 s
+2       22      3           268.1 s      12.2 s
+======  ======  ==========  ===========  ============
+
+That is 29% and 30% less, about 4.6 minutes a sample instead of 6.6. The per-round figure
+includes the deck's set-up (about 6 s) and the late reads, which are fewer, most likely because
+fewer requests now sit very close to a threshold. The ten samples of the Results table took 261
+to 370 s each, against 352 to 388 s in the CI run with the 29-round search.
+
+The nominal sample (``--samples 0``, no mismatch) ran both ways side by side, the old search from
+a clone of commit 90f9469 (run folders /tmp/trimfast/nom_before and /tmp/trimfast/nom_after). It
+took 18 rounds and 202.5 s against 22 rounds and 251.3 s, since code 1000 is one of the two
+trimmed codes on most slices there and its points are shared. error_after_mv read 2.44 against
+2.39 mV. Slice 6 is a tie, with codes 1000 and 0111 at +2.39 and -2.44 mV, and the coarser bracket
+keeps 0111. All other codes are the same, the residuals at the same code are within 0.047 mV and
+the untrimmed errors within 0.22 mV.
+
+Every request of the new search is also one of the old search, since the windows are the same
+and the halvings are a prefix of the old ones. Replaying the decisions that the CI run logged
+through the new search therefore predicts the new figures, as long as a slice decides the same
+way at the same code and input. Against the CI run, the ten samples give:
+
+- error_after_mv within 0.047 mV on every sample (largest change +0.047 mV, sample 4, 2.77 to
+  2.81 mV).
+- The same codes on 308 of the 310 slices. Sample 3 slice 29 is a tie. Its codes 1000 and 0111 sit
+  at +2.33 and -2.31 mV, 0.016 mV apart in distance, and the coarser bracket keeps 0111. Sample 8
+  slice 28 changed from 1001 to 1010, see below.
+- Residuals at the same code within 0.08 mV in samples 1, 2, 3, 5, 7, 8 and 9, within 0.20 mV in
+  sample 10, and within 1.02 mV in sample 4 (15 slices moved by more than 0.1 mV) and 0.95 mV in
+  sample 6 (6 slices).
+- Untrimmed errors within 0.22 mV (half the new bracket is 0.25 mV).
+- Steps within 0.094 mV, except on the slices whose residuals moved by more.
+
+Samples 1, 2, 3 and 5 came out exactly as the replay predicts (in sample 1 slices 6 and 12 tie
+for the worst residual, and the bench names 12 as before). The larger moves come from
+decisions that did not repeat: the new run decided at least once on the other side of the CI
+run's bracket for the same code, by up to 1.4 mV, on 21 slices in sample 4, 11 in sample 6
+and one each in samples 8 and 10. In samples 7 and 9 one slice (27) decided the other way exactly
+at the edge of its old bracket, within 0.03 mV of its threshold, which moved that residual by
+0.08 mV. Samples 4, 6, 8 and 10 are the ones that moved when the requests were shifted by one round
+before (Trim thresholds that follow the SR latch's starting state), and sample 8 slice 28 is the
+slice that changed code then. Its step read 2.34 mV in the CI run and 4.00 mV now, so the CI
+run's small step was most likely one threshold taken with the latch in the other state.
+
+To check the cause, sample 4 was run both ways once more outside signoff, on signoff's header and
+netlist for that sample, with each pf_srlatch's T printed at the start of every round (the
+operating point). Both runs printed the same figures as their signoff runs. In the new run, 32
+decisions went against the old run's bracket, and in every one of them the latch had started in
+a different state from the old decisions it contradicts (T high, low, or left between 0.3 and
+0.9 V by the operating point). In the 28 of them where the latch had settled, the slice decided
+the way its latch already pointed: above the threshold with T high, below it with T low. The
+comparator thus favours the decision that its SR latch holds, by at least 0.9 mV at the input in
+sample 4 and most likely 1.4 mV on slice 28 of sample 8, which in the converter would be a
+threshold that follows the previous code.
+
+trim_error is met on every sample with the same margin, and every code but these two is kept,
+so the change was kept. The figures of samples 4, 6, 8 and 10 will move again with any change to
+the order of the requests until the SR latch's starting state is fixed.
+
+Tried or measured and not taken:
+
+- An earlier first check. In samples 4 and 6 (44 rounds, run outside signoff on signoff's header
+  and netlist) the last slice of a round split its outputs by 0.48 V between 1.39 and 2.05 ns,
+  and only 2 rounds were done by 1.6 ns and 24 by 1.8 ns. A check at 1.8 ns would save 0.2 ns in
+  about half of the rounds and cost a resume in the rest.
+- Setting the SR latches with ``.ic`` before each round. The operating point then takes 146
+  iterations instead of 240 (round 1 of sample 1, interactive), and the transient is unchanged
+  (365 and 366 iterations to 0.8 ns). If the latch state is what moves the thresholds, this would
+  also make them independent of the order of the requests. But it fixes the state that every
+  threshold is measured in, which changes what the bench measures, so it was not run on the
+  bench.
+- A profile of round 1 of sample 1 shows where the rest goes: 240 iterations for the operating
+  point, 365 for the transient to 0.8 ns (the clock edges through the input delay, the sampling
+  switches opening and CLK rising, 84 accepted points) and 313 from 0.8 to 2.0 ns.
+
+A sample now takes 4.4 to 6.2 minutes of one core in the ten-sample run, and 4.5 and 4.8 minutes
+in the pair run side by side with the old search, short of the 3 minutes that were aimed at.
+The search cannot lose many more rounds with bisection in lockstep. Coarser trimmed brackets
+(0.25 mV) would save two rounds and let a residual drift by 0.125 mV, and the untrimmed search at
+1 mV one more. A larger saving needs a cheaper round. One way is to run the rounds as clock
+cycles of one transient, with the inputs set between cycles, so that no round needs its own
+operating point and each SR latch starts from its own last decision, as in the converter. That
+changes what the bench measures (the latch state and the ladder's recovery from the previous
+cycle), so it was not tried here.
 
 Earlier designs
 ---------------

@@ -52,6 +52,72 @@ def test_rounds_are_bounded_by_the_worst_search():
     assert 31 <= trim.MAX_ROUNDS <= 100
 
 
+class Slice:
+    """Threshold = ideal + offset + step (code - 8), falling with the code when rising is False."""
+
+    def __init__(self, ideal, offset_mv, step_mv, rising=True):
+        self.ideal, self.offset = ideal, offset_mv * MV
+        self.step = (step_mv if rising else -step_mv) * MV
+
+    def threshold(self, code):
+        return self.ideal + self.offset + self.step * (code - ts.MID_CODE)
+
+    def decide(self, code, vin):
+        return vin > self.threshold(code)
+
+
+def bench_search(slices, rising=True):
+    searches = {k: ts.trim_slice(s.ideal, rising, trim.SPAN, trim.NEAR_SPAN, trim.RESOLUTION,
+                                 trim.BEFORE_RESOLUTION, trim.WIDENINGS) for k, s in slices.items()}
+    return ts.run_lockstep(searches, lambda requests: {
+        k: slices[k].decide(*request) for k, request in requests.items()}, trim.MAX_ROUNDS)
+
+
+@pytest.mark.parametrize("rising", [True, False])
+def test_bench_search_known_answer_in_22_rounds(rising):
+    ideal = trim.ideal_threshold(9, 0.65, 1.05)
+    # code 5 sits 1.3 mV from the ideal and code 6 3.2 mV from it on the other side
+    slices = {9: Slice(ideal, offset_mv=(12.2 if rising else -12.2), step_mv=4.5, rising=rising)}
+    results, rounds = bench_search(slices, rising)
+    result = results[9]
+    # seven halvings untrimmed, three new code decisions, six halvings for each of two codes
+    assert rounds == 7 + 3 + 2 * 6
+    assert result.code == 5
+    assert result.residual == pytest.approx(slices[9].threshold(5) - ideal, abs=trim.RESOLUTION / 2)
+    assert abs(result.residual) == pytest.approx(1.3 * MV, abs=trim.RESOLUTION / 2)
+    assert result.step == pytest.approx(4.5 * MV, abs=trim.RESOLUTION)
+    assert result.before - ideal == pytest.approx((12.2 if rising else -12.2) * MV,
+                                                  abs=trim.BEFORE_RESOLUTION / 2)
+
+
+@pytest.mark.parametrize("offset_mv", [2.28, 2.22])
+def test_bench_search_near_tie_keeps_a_code_within_the_resolution(offset_mv):
+    # codes 8 and 7 sit 2.28 and -2.22 mV from the ideal, or the other way round
+    ideal = trim.ideal_threshold(29, 0.65, 1.05)
+    slices = {29: Slice(ideal, offset_mv=offset_mv, step_mv=4.5)}
+    result = bench_search(slices)[0][29]
+    best = min(abs(slices[29].threshold(code) - ideal) for code in (7, 8))
+    assert result.code in (7, 8)
+    assert abs(result.residual) <= best + trim.RESOLUTION
+
+
+@pytest.mark.parametrize("offset_mv, code, residual_mv", [(60.3, 0, 24.3), (-60.3, 15, -28.8)])
+def test_bench_search_beyond_the_reach_prints_an_error_over_the_row(offset_mv, code, residual_mv):
+    ideal = trim.ideal_threshold(16, 0.65, 1.05)
+    slices = {16: Slice(ideal, offset_mv=offset_mv, step_mv=4.5)}
+    result = bench_search(slices)[0][16]
+    assert result.code == code
+    assert result.residual == pytest.approx(residual_mv * MV, abs=trim.RESOLUTION / 2)
+    assert abs(result.residual) > 3.75 * MV
+
+
+@pytest.mark.parametrize("offset_mv", [400.0, -400.0])
+def test_bench_search_beyond_every_widening_raises(offset_mv):
+    ideal = trim.ideal_threshold(16, 0.65, 1.05)
+    with pytest.raises(ts.SearchError):
+        bench_search({16: Slice(ideal, offset_mv=offset_mv, step_mv=4.5)})
+
+
 def test_round_sets_trim_bits_msb_first():
     commands = trim.round_commands({5: (0b1010, 0.7125)}, VDD)
     assert "alter vin5 dc = 0.7125000" in commands

@@ -233,3 +233,32 @@ def test_worst_picks_largest_magnitude_in_both_orders():
 def test_worst_of_nothing_raises():
     with pytest.raises(ts.SearchError):
         ts.worst({})
+
+
+# halvings of a bracket
+
+@pytest.mark.parametrize("width_mv, resolution_mv, count", [
+    (64.0, 0.5, 7), (16.0, 0.125, 7), (64.0, 0.125, 9), (16.0, 0.05, 9), (1.0, 2.0, 0), (0.5, 0.5, 0)])
+def test_halvings_known_answers(width_mv, resolution_mv, count):
+    assert ts.halvings(width_mv * MV, resolution_mv * MV) == count
+
+
+@pytest.mark.parametrize("width, resolution", [(0.0, 1e-3), (1e-3, 0.0), (-1e-3, 1e-4), (1e-3, -1e-4)])
+def test_halvings_of_an_empty_bracket_raise(width, resolution):
+    with pytest.raises(ts.SearchError):
+        ts.halvings(width, resolution)
+
+
+@pytest.mark.parametrize("offset_mv", [-21.3, -0.2, 0.2, 30.9])
+def test_untrimmed_search_takes_seven_halvings_to_half_a_millivolt(offset_mv):
+    comparator = Comparator(offset_mv=offset_mv, step_mv=4.0)
+    asked = []
+
+    def simulate(requests):
+        asked.extend(requests.values())
+        return {name: comparator.decide(*request) for name, request in requests.items()}
+
+    search = ts.threshold_search(ts.MID_CODE, IDEAL, 32 * MV, 0.5 * MV)
+    results, rounds = ts.run_lockstep({"a": search}, simulate)
+    assert rounds == len(asked) == 7
+    assert results["a"] == pytest.approx(IDEAL + offset_mv * MV, abs=0.25 * MV)
