@@ -81,8 +81,8 @@ xlatch31 p31 n31 t31 tb31 done31 vdd 0 pf_srlatch
 * Both are read where the SMP line crosses half the supply on its fall.
 .control
 save v(vin) v(xfront.smp) v(xfront.tap1) v(xfront.tap16) v(xfront.tap31)
-+ v(xfront.xcmp1.xcore.hp) v(xfront.xcmp16.xcore.hp) v(xfront.xcmp31.xcore.hp)
-+ v(xfront.xcmp1.xcore.hn) v(xfront.xcmp16.xcore.hn) v(xfront.xcmp31.xcore.hn)
++ v(xfront.xcmp1.xcore_hp) v(xfront.xcmp16.xcore_hp) v(xfront.xcmp31.xcore_hp)
++ v(xfront.xcmp1.xcore_hn) v(xfront.xcmp16.xcore_hn) v(xfront.xcmp31.xcore_hn)
 run
 let half = @vdd[dc]/2
 meas tran settled_at when v(xfront.smp)=$&half fall=1
@@ -108,23 +108,23 @@ let tap16_mv = (tap16_sampled - tap16_settled)*1e3
 meas tran tap31_settled find v(xfront.tap31) at=$&settled_at
 meas tran tap31_sampled find v(xfront.tap31) at=$&sampled_at
 let tap31_mv = (tap31_sampled - tap31_settled)*1e3
-meas tran hold1_settled find v(xfront.xcmp1.xcore.hp) at=$&settled_at
-meas tran hold1_sampled find v(xfront.xcmp1.xcore.hp) at=$&sampled_at
+meas tran hold1_settled find v(xfront.xcmp1.xcore_hp) at=$&settled_at
+meas tran hold1_sampled find v(xfront.xcmp1.xcore_hp) at=$&sampled_at
 let hold1_mv = (hold1_sampled - hold1_settled)*1e3
-meas tran hold16_settled find v(xfront.xcmp16.xcore.hp) at=$&settled_at
-meas tran hold16_sampled find v(xfront.xcmp16.xcore.hp) at=$&sampled_at
+meas tran hold16_settled find v(xfront.xcmp16.xcore_hp) at=$&settled_at
+meas tran hold16_sampled find v(xfront.xcmp16.xcore_hp) at=$&sampled_at
 let hold16_mv = (hold16_sampled - hold16_settled)*1e3
-meas tran hold31_settled find v(xfront.xcmp31.xcore.hp) at=$&settled_at
-meas tran hold31_sampled find v(xfront.xcmp31.xcore.hp) at=$&sampled_at
+meas tran hold31_settled find v(xfront.xcmp31.xcore_hp) at=$&settled_at
+meas tran hold31_sampled find v(xfront.xcmp31.xcore_hp) at=$&sampled_at
 let hold31_mv = (hold31_sampled - hold31_settled)*1e3
-meas tran holdn1_settled find v(xfront.xcmp1.xcore.hn) at=$&settled_at
-meas tran holdn1_sampled find v(xfront.xcmp1.xcore.hn) at=$&sampled_at
+meas tran holdn1_settled find v(xfront.xcmp1.xcore_hn) at=$&settled_at
+meas tran holdn1_sampled find v(xfront.xcmp1.xcore_hn) at=$&sampled_at
 let holdn1_mv = (holdn1_sampled - holdn1_settled)*1e3
-meas tran holdn16_settled find v(xfront.xcmp16.xcore.hn) at=$&settled_at
-meas tran holdn16_sampled find v(xfront.xcmp16.xcore.hn) at=$&sampled_at
+meas tran holdn16_settled find v(xfront.xcmp16.xcore_hn) at=$&settled_at
+meas tran holdn16_sampled find v(xfront.xcmp16.xcore_hn) at=$&sampled_at
 let holdn16_mv = (holdn16_sampled - holdn16_settled)*1e3
-meas tran holdn31_settled find v(xfront.xcmp31.xcore.hn) at=$&settled_at
-meas tran holdn31_sampled find v(xfront.xcmp31.xcore.hn) at=$&sampled_at
+meas tran holdn31_settled find v(xfront.xcmp31.xcore_hn) at=$&settled_at
+meas tran holdn31_sampled find v(xfront.xcmp31.xcore_hn) at=$&sampled_at
 let holdn31_mv = (holdn31_sampled - holdn31_settled)*1e3
 let worst_mv = max(abs(vin_mv), max(abs(tap1_mv), max(abs(tap16_mv), max(abs(tap31_mv),
 + max(abs(hold1_mv), max(abs(hold16_mv), max(abs(hold31_mv),
@@ -143,23 +143,23 @@ let tap16_early_mv = (tap16_sampled_early - tap16_settled_early)*1e3
 meas tran tap31_settled_early find v(xfront.tap31) at=$&settled_early_at
 meas tran tap31_sampled_early find v(xfront.tap31) at=$&sampled_early_at
 let tap31_early_mv = (tap31_sampled_early - tap31_settled_early)*1e3
-meas tran hold1_settled_early find v(xfront.xcmp1.xcore.hp) at=$&settled_early_at
-meas tran hold1_sampled_early find v(xfront.xcmp1.xcore.hp) at=$&sampled_early_at
+meas tran hold1_settled_early find v(xfront.xcmp1.xcore_hp) at=$&settled_early_at
+meas tran hold1_sampled_early find v(xfront.xcmp1.xcore_hp) at=$&sampled_early_at
 let hold1_early_mv = (hold1_sampled_early - hold1_settled_early)*1e3
-meas tran hold16_settled_early find v(xfront.xcmp16.xcore.hp) at=$&settled_early_at
-meas tran hold16_sampled_early find v(xfront.xcmp16.xcore.hp) at=$&sampled_early_at
+meas tran hold16_settled_early find v(xfront.xcmp16.xcore_hp) at=$&settled_early_at
+meas tran hold16_sampled_early find v(xfront.xcmp16.xcore_hp) at=$&sampled_early_at
 let hold16_early_mv = (hold16_sampled_early - hold16_settled_early)*1e3
-meas tran hold31_settled_early find v(xfront.xcmp31.xcore.hp) at=$&settled_early_at
-meas tran hold31_sampled_early find v(xfront.xcmp31.xcore.hp) at=$&sampled_early_at
+meas tran hold31_settled_early find v(xfront.xcmp31.xcore_hp) at=$&settled_early_at
+meas tran hold31_sampled_early find v(xfront.xcmp31.xcore_hp) at=$&sampled_early_at
 let hold31_early_mv = (hold31_sampled_early - hold31_settled_early)*1e3
-meas tran holdn1_settled_early find v(xfront.xcmp1.xcore.hn) at=$&settled_early_at
-meas tran holdn1_sampled_early find v(xfront.xcmp1.xcore.hn) at=$&sampled_early_at
+meas tran holdn1_settled_early find v(xfront.xcmp1.xcore_hn) at=$&settled_early_at
+meas tran holdn1_sampled_early find v(xfront.xcmp1.xcore_hn) at=$&sampled_early_at
 let holdn1_early_mv = (holdn1_sampled_early - holdn1_settled_early)*1e3
-meas tran holdn16_settled_early find v(xfront.xcmp16.xcore.hn) at=$&settled_early_at
-meas tran holdn16_sampled_early find v(xfront.xcmp16.xcore.hn) at=$&sampled_early_at
+meas tran holdn16_settled_early find v(xfront.xcmp16.xcore_hn) at=$&settled_early_at
+meas tran holdn16_sampled_early find v(xfront.xcmp16.xcore_hn) at=$&sampled_early_at
 let holdn16_early_mv = (holdn16_sampled_early - holdn16_settled_early)*1e3
-meas tran holdn31_settled_early find v(xfront.xcmp31.xcore.hn) at=$&settled_early_at
-meas tran holdn31_sampled_early find v(xfront.xcmp31.xcore.hn) at=$&sampled_early_at
+meas tran holdn31_settled_early find v(xfront.xcmp31.xcore_hn) at=$&settled_early_at
+meas tran holdn31_sampled_early find v(xfront.xcmp31.xcore_hn) at=$&sampled_early_at
 let holdn31_early_mv = (holdn31_sampled_early - holdn31_settled_early)*1e3
 let worst_early_mv = max(abs(vin_early_mv), max(abs(tap1_early_mv), max(abs(tap16_early_mv), max(abs(tap31_early_mv),
 + max(abs(hold1_early_mv), max(abs(hold16_early_mv), max(abs(hold31_early_mv),

@@ -43,10 +43,17 @@ xibn3 TRB3 TR3 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1
 
 * trim units
 * Each unit is the smallest legal MIM, 1.14 x 1.15 um (about 2.15 fF), kept as its own
-* instance. The units of a bit share their bottom plate and one switch with a finger a unit,
-* and each bottom plate also carries one unit to VSS for every unit on the first-stage node.
-* An off unit then loads its node with about half a unit rather than a junction, which halves
-* the step for little added capacitance (ballast alone would need about 60 fF a node).
+* instance. The units of a bit share their bottom plate and one switch with a finger a unit.
+* Bits 1 to 3 carry one unit to VSS on the plate for every two on the first-stage node, so an
+* off unit still loads its node with part of a unit rather than a junction. That sets the step
+* with little ballast (ballast alone would need about 60 fF a node).
+* The drawn plates add wiring, 2.9 fF on bit 0's one unit and 11.2 fF on bit 3's eight (pf_cmp_t1,
+* extracted), so a small bit's plate carries far more of it a unit, which grounds the plate as
+* units to VSS would. So bit 0 has no unit to VSS and bit 1 has wider units, and the extracted
+* steps stay within 3.6 to 5.3 mV at tt. On this schematic, which has no plate wiring, bits 0
+* and 1 step by more than their share.
+* A unit to VSS for every unit on the node slowed the decision at tap 1, ss_cold, from 1.17 to
+* 1.34 ns on the extraction, so the ratio is kept at one for two.
 * Bit 0 keeps two 0.15 um fingers, so every bit has the same drain area a unit.
 
 xcp3_0 DIP Bp3 cap_cmim w=1.14u l=1.15u
@@ -61,11 +68,7 @@ xgp3_0 Bp3 VSS cap_cmim w=1.14u l=1.15u
 xgp3_1 Bp3 VSS cap_cmim w=1.14u l=1.15u
 xgp3_2 Bp3 VSS cap_cmim w=1.14u l=1.15u
 xgp3_3 Bp3 VSS cap_cmim w=1.14u l=1.15u
-xgp3_4 Bp3 VSS cap_cmim w=1.14u l=1.15u
-xgp3_5 Bp3 VSS cap_cmim w=1.14u l=1.15u
-xgp3_6 Bp3 VSS cap_cmim w=1.14u l=1.15u
-xgp3_7 Bp3 VSS cap_cmim w=1.14u l=1.15u
-xsp3 Bp3 TR3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ 8 fingers of 0.3 um, one a unit; 224 A/m at 1.1 V ss_cold, 9 kohm a finger, 40 ps with its two units
+xsp3 Bp3 TR3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ 8 fingers of 0.3 um, one a unit; 224 A/m at 1.1 V ss_cold, 9 kohm a finger, 30 ps with its unit and a half
 
 xcp2_0 DIP Bp2 cap_cmim w=1.14u l=1.15u
 xcp2_1 DIP Bp2 cap_cmim w=1.14u l=1.15u
@@ -73,18 +76,14 @@ xcp2_2 DIP Bp2 cap_cmim w=1.14u l=1.15u
 xcp2_3 DIP Bp2 cap_cmim w=1.14u l=1.15u
 xgp2_0 Bp2 VSS cap_cmim w=1.14u l=1.15u
 xgp2_1 Bp2 VSS cap_cmim w=1.14u l=1.15u
-xgp2_2 Bp2 VSS cap_cmim w=1.14u l=1.15u
-xgp2_3 Bp2 VSS cap_cmim w=1.14u l=1.15u
 xsp2 Bp2 TR2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ 4 fingers of 0.3 um, one a unit, as the bit 3 switch
 
-xcp1_0 DIP Bp1 cap_cmim w=1.14u l=1.15u
-xcp1_1 DIP Bp1 cap_cmim w=1.14u l=1.15u
+xcp1_0 DIP Bp1 cap_cmim w=1.3u l=1.15u $ 1.3 um, so that with its plate wiring it steps by two units on the extraction
+xcp1_1 DIP Bp1 cap_cmim w=1.3u l=1.15u
 xgp1_0 Bp1 VSS cap_cmim w=1.14u l=1.15u
-xgp1_1 Bp1 VSS cap_cmim w=1.14u l=1.15u
 xsp1 Bp1 TR1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ 2 fingers of 0.3 um, one a unit, as the bit 3 switch
 
-xcp0_0 DIP Bp0 cap_cmim w=1.14u l=1.15u
-xgp0_0 Bp0 VSS cap_cmim w=1.14u l=1.15u
+xcp0_0 DIP Bp0 cap_cmim w=1.14u l=1.15u $ no unit to VSS, its plate wiring stands in for one
 xsp0 Bp0 TR0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ 2 fingers of 0.15 um: same on-resistance, and one shared drain like the other bits
 
 xcn3_0 DIN Bn3 cap_cmim w=1.14u l=1.15u
@@ -99,10 +98,6 @@ xgn3_0 Bn3 VSS cap_cmim w=1.14u l=1.15u
 xgn3_1 Bn3 VSS cap_cmim w=1.14u l=1.15u
 xgn3_2 Bn3 VSS cap_cmim w=1.14u l=1.15u
 xgn3_3 Bn3 VSS cap_cmim w=1.14u l=1.15u
-xgn3_4 Bn3 VSS cap_cmim w=1.14u l=1.15u
-xgn3_5 Bn3 VSS cap_cmim w=1.14u l=1.15u
-xgn3_6 Bn3 VSS cap_cmim w=1.14u l=1.15u
-xgn3_7 Bn3 VSS cap_cmim w=1.14u l=1.15u
 xsn3 Bn3 TRB3 VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=8 $ as xsp3
 
 xcn2_0 DIN Bn2 cap_cmim w=1.14u l=1.15u
@@ -111,18 +106,14 @@ xcn2_2 DIN Bn2 cap_cmim w=1.14u l=1.15u
 xcn2_3 DIN Bn2 cap_cmim w=1.14u l=1.15u
 xgn2_0 Bn2 VSS cap_cmim w=1.14u l=1.15u
 xgn2_1 Bn2 VSS cap_cmim w=1.14u l=1.15u
-xgn2_2 Bn2 VSS cap_cmim w=1.14u l=1.15u
-xgn2_3 Bn2 VSS cap_cmim w=1.14u l=1.15u
 xsn2 Bn2 TRB2 VSS VSS sg13_lv_nmos w=1.2u l=0.13u ng=4 $ as xsp2
 
-xcn1_0 DIN Bn1 cap_cmim w=1.14u l=1.15u
-xcn1_1 DIN Bn1 cap_cmim w=1.14u l=1.15u
+xcn1_0 DIN Bn1 cap_cmim w=1.3u l=1.15u $ as xcp1_0
+xcn1_1 DIN Bn1 cap_cmim w=1.3u l=1.15u
 xgn1_0 Bn1 VSS cap_cmim w=1.14u l=1.15u
-xgn1_1 Bn1 VSS cap_cmim w=1.14u l=1.15u
 xsn1 Bn1 TRB1 VSS VSS sg13_lv_nmos w=0.6u l=0.13u ng=2 $ as xsp1
 
-xcn0_0 DIN Bn0 cap_cmim w=1.14u l=1.15u
-xgn0_0 Bn0 VSS cap_cmim w=1.14u l=1.15u
+xcn0_0 DIN Bn0 cap_cmim w=1.14u l=1.15u $ as xcp0_0
 xsn0 Bn0 TRB0 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=2 $ as xsp0
 
 * centring unit

@@ -1,6 +1,5 @@
-* pf_cmp_t1: comparator slice for taps 1 to 6, with its ballast
+* pf_cmp_t1: comparator slice for taps 1 to 6, without ballast
 .subckt pf_cmp_t1 INP INN SMP SMPB CLK CLKB OUTP OUTN TR3 TR2 TR1 TR0 VDD VSS
+* no ballast: tap 1 steps by 3.4 to 4.8 mV at tt on the drawn slice, and decides slowest at ss_cold
 xcore INP INN SMP SMPB CLK CLKB OUTP OUTN TR3 TR2 TR1 TR0 DIP DIN VDD VSS pf_cmp_core
-xbp DIP VSS cap_cmim w=1.3u l=1.3u $ 1.69 um2, set on the schematic's load for a 3.5 to 5 mV step at tt
-xbn DIN VSS cap_cmim w=1.3u l=1.3u $ as xbp
 .ends pf_cmp_t1

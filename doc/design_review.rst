@@ -40,10 +40,12 @@ First review
      - Mirror array: units 1, 2, 4 and 8 on each first-stage node, bit and complement, switched
        at the grounded bottom plates, with the ballast on both nodes.
      - trimrange prints the reach up and down and every step at taps 1, 16 and 31.
-     - Met on the schematic. trimrange, smaller direction at taps 1, 16 and 31, with the sampled
-       slice: 29.3 mV (tt), 30.0 mV (ss_hot), 22.5 mV (ss_cold), 32.6 mV (ff_hot). A unit on each
-       bottom plate and a fixed off unit on DIN, which centres code 1000, were added to the
-       mirror array (doc/notes_cmp.rst).
+     - Met on the extracted slices. trimrange, smaller direction at taps 1, 16 and 31: 31.3 mV
+       (tt), 30.4 mV (ss_hot), 24.7 mV (ss_cold), 33.7 mV (ff_hot). Units to VSS on the bottom
+       plates and a fixed off unit on DIN, which centres code 1000, were added to the mirror
+       array, and the trim switches sit under their columns, since the plates' wiring along the
+       trim channel had cut the reach to 16.75 mV at ss_cold (doc/notes_cmp.rst,
+       doc/failures/layout_trim_step.rst).
    * - DR3
      - The step follows ID/gm, which changes two to three times along the ladder and 1.5 times
        over temperature, so one sizing misses either the reach at tap 1 or the step at tap 31.
@@ -51,10 +53,12 @@ First review
      - Ballast graded by tap group, input pair at L of 0.26 um or more and out of weak
        inversion at tap 1.
      - trimrange at taps 1, 16 and 31 at every corner, trim prints all 31 steps at tt.
-     - Met on the schematic. The ballast was graded again for the sampled slice (groups 1 to 6,
-       7 to 16, 17 to 24 and 25 to 31): trimrange at tt steps by 3.81 to 4.89 mV on taps 1, 16
-       and 31, and a copy of the deck on the group edges (6 to 9, 17, 24, 25) by 4.09 to
-       4.89 mV. The pair is now 8 um at L = 0.13 um for the offset budget (DR10), so the
+     - Partly met, on the extracted slices. The ballast was graded again for the drawn slice
+       (none at taps 1 to 6, 5.76, 7.84 and 9 um2 at 7 to 16, 17 to 24 and 25 to 31):
+       trimrange at tt steps by 3.62 to 5.31 mV on taps 1, 16 and 31, over 5 mV at three code
+       transitions by up to 0.31 mV. The group edges were not run again on the extraction (on
+       the schematic, before the slice was drawn, taps 6 to 9, 17, 24 and 25 stepped by 4.09 to
+       4.89 mV). The pair is now 8 um at L = 0.13 um for the offset budget (DR10), so the
        L bound of this fix no longer holds.
    * - DR4
      - A late decision moves Z after the ROM has started, so codes k and k-1 OR together
@@ -239,7 +243,10 @@ now samples both inputs, which changed the architecture, so these cases are kept
        benches' untrimmed thresholds (trim bench, nominal devices) the worst tap is 2.31,
        3.19, 2.56 and 1.22 mV off at tt, ss_hot, ss_cold and ff_hot, so ss_hot misses 3.125 mV
        by less than the bench's 0.5 mV resolution (doc/failures/frontend_agreement.rst).
-       The runs with VIN through 50 and 200 ohm (``make frontend-source``) are not recorded yet.
+       With VIN through 50, 100 and 200 ohm at tt (``make frontend-source`` and the tt run of
+       ``make frontend-check``, at 90f9469) the worst threshold spread over the three sources is
+       2.0 mV at taps 2 and 7 against 1.25 mV, so the source budget is missed; the other 29 taps
+       spread 0 to 1 mV, one or two of the bench's 1 mV steps (doc/notes_frontend.rst).
        The settle bench (row frontend_settled) misses at every corner, 3.98, 15.4, 22.6 and
        1.34 mV at tt, ss_hot, ss_cold and ff_hot against 1.25 mV
        (doc/failures/frontend_settling.rst), and the offset sigma is 7.7 to 9.0 mV against

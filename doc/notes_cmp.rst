@@ -71,13 +71,13 @@ tables in sizing/ behind each size.
      - PMOS 2 um and NMOS 1 um at L = 0.26 um, tail 1 um
      - four times the area of the first cut's latch, with a PMOS branch of about the same strength
    * - trim units
-     - 1.14 x 1.15 um MIM (2.15 fF)
-     - the smallest legal MIM
+     - 1.14 x 1.15 um MIM (2.15 fF), bit 1 1.3 x 1.15 um
+     - the smallest legal MIM; bit 1 wider to stay binary on the extraction (Trim)
 
 The schematic carried 3 fF of estimated wire on each first-stage node until the slice was
 drawn. The drawn slices carry no wire loads in their schematics, and their extraction puts
-16.1 fF on DIP and 16.7 fF on DIN in pf_cmp_t1, of which about 5 fF lies over the units' own
-bottom plates (doc/notes_layout.rst).
+16.1 fF on DIP and 16.6 fF on DIN in pf_cmp_t1, of which about 5 fF lies over the units' own
+bottom plates (doc/notes_layout.rst). Every bench of the converter simulates the extraction.
 
 Trim
 ----
@@ -86,36 +86,50 @@ The trim array is mirrored. Each first-stage node carries 1, 2, 4 and 8 MIM unit
 switches its units on DIP and its complement switches the same weight on DIN, so the two nodes
 always carry the same total. Every unit is its own cap_cmim instance. The units of one bit share
 their bottom plate and one NMOS switch to VSS, with one finger a unit (bit 0 has two fingers of
-0.15 um, so every bit has the same drain area a unit). Each bottom plate also carries one unit to
-VSS for every unit to the first-stage node. A unit that is switched off then still loads its node
-with about half a unit in series, where a bare bottom plate left only its junction. One code
-step moves about one unit of capacitance between the nodes instead of 1.7, so the step comes
-down to 3.5 to 5 mV with a few um2 of ballast. On the first cut, which had no bottom-plate
-units, a 4.5 mV step at tt took about 20 and 31 um2 of ballast at taps 1 and 31 (about 60 fF a
-node), and cmpdec at tt then drew 245 and 284 fJ a decision.
+0.15 um, so every bit has the same drain area a unit). The plates of bits 1 to 3 also carry one
+unit to VSS for every two units on the node. A unit that is switched off then still loads its
+node through its plate, where a bare plate left only its junction, so one code step moves less
+capacitance between the nodes and the step comes down to 3.5 to 5 mV with a few um2 of ballast.
+On the first cut, which had no units to VSS, a 4.5 mV step at tt took about 20 and 31 um2 of
+ballast at taps 1 and 31 (about 60 fF a node), and cmpdec at tt then drew 245 and 284 fJ a
+decision.
+
+The drawn plates carry wiring of their own, 2.9 fF on bit 0's one unit up to 11.2 fF on bit 3's
+eight (pf_cmp_t1, extracted). That wiring grounds a plate just as units to VSS do, and a small bit
+carries far more of it a unit. So bit 0 has no unit to VSS and bit 1 has 1.3 um units, which
+keeps the extracted steps binary. The schematic has no plate wiring, so on the schematic alone
+bits 0 and 1 step by more than their share. One unit to VSS for each unit on the node, as the
+slice had before it was drawn, slowed the extracted decision at tap 1 at ss_cold from 1.17 to
+1.34 ns (doc/failures/layout_trim_step.rst).
 
 The step follows ID/gm, which rises along the ladder and with temperature, and the smallest step
 is at tap 1 at ss_cold. The up direction (1000 to 1111, seven steps) is the shorter reach. Two
-limits meet at each ballast group: its first tap must still reach 22 mV at ss_cold, and its last
-tap must step by no more than 5 mV at tt. So netlist/gen_levels.py gives the lowest group little
-more than the smallest MIM and ends it at tap 6. Each group is its own drawn cell, pf_cmp_t1,
-pf_cmp_t7, pf_cmp_t17 and pf_cmp_t25, named after its first tap: the shared core
+limits meet at each ballast group: its first tap must still reach 20 mV at ss_cold, and its last
+tap should step by no more than 5 mV at tt. Tap 1 also decides slowest at ss_cold, so the lowest
+group has no ballast and ends at tap 6 (netlist/gen_levels.py). Each group is its own drawn cell,
+pf_cmp_t1, pf_cmp_t7, pf_cmp_t17 and pf_cmp_t25, named after its first tap: the shared core
 cells/pf_cmp_core.spice with the group's two ballast MIMs. The benches instantiate the cell of
 each tap's group.
 
 =========  ===============
 Taps       Ballast (um2)
 =========  ===============
-1 to 6     1.69
-7 to 16    4
-17 to 24   5.76
-25 to 31   6.25
+1 to 6     none
+7 to 16    5.76
+17 to 24   7.84
+25 to 31   9
 =========  ===============
 
+On the extraction (``signoff sim signoff/pemroflash.toml trimrange`` at each corner) the reach,
+the smaller direction over taps 1, 16 and 31, is 31.3, 30.4, 24.7 and 33.7 mV at tt, ss_hot,
+ss_cold and ff_hot. The steps at tt are 3.62 to 5.12 mV at tap 1, 4.09 to 5.22 mV at tap 16 and
+4.09 to 5.31 mV at tap 31, the largest at codes 0010, 1000 and 1110, where bits 1 and 3 switch.
+
 At code 1000, DIP carries one unit on and one off more than DIN, which put the threshold half a
-step above the tap. DIN carries one more off unit (a unit, its bottom-plate unit and a held-off
-switch), so code 1000 sits at the centre and the reach is about seven and a half steps each way.
-The threshold at 1000 came down from 2.9 to 4.4 mV above taps 1, 16 and 31 to 0.6 to 1.6 mV (tt).
+step above the tap. DIN carries one more off unit (a unit, its unit to VSS and a held-off
+switch), so code 1000 sits near the centre and the reach is about seven and a half steps each
+way. On the extraction the threshold at 1000 lies 1.9 to 4.0 mV above taps 1, 16 and 31 at tt and
+0.7 to 1.4 mV above at ss_cold, which the trim takes up.
 
 Offset
 ------

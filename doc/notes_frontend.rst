@@ -204,12 +204,23 @@ frontend_check's own resolution (about 0.5 mV), and it is counted as a miss
 Source resistance
 ~~~~~~~~~~~~~~~~~
 
-The runs at 50 and 200 ohm (``make frontend-source``) have not completed, so the source budget is
-not checked yet. ``python3 measure/frontend.py source`` takes the three logs and prints each
-tap's spread over them and the worst, against 1.25 mV. It reads each run's source from the
-source_ohms that the bench prints, so the 100 ohm run must come from the bench as it is now: the
-tt run in the table above was made before the bench printed it, and measure/frontend.py rejects
-its log, so the comparison needs a tt run of the present bench.
+The front end with VIN through 50, 100 and 200 ohm was run at tt on the schematic at 90f9469
+(``make frontend-check-tt frontend-source``, on a clone, beside a whole CI run). ``python3
+measure/frontend.py source`` on the three logs gives each tap's spread over the three sources:
+
+==========================  ==========================
+Spread over 50 to 200 ohm   Taps
+==========================  ==========================
+2.0 mV                      2, 7
+1.0 mV                      1, 3 to 6, 8 to 12, 14, 16, 17, 19 to 23, 25 to 27, 29, 30
+0 mV                        13, 15, 18, 24, 28, 31
+==========================  ==========================
+
+The worst, 2.0 mV at tap 2, misses the 1.25 mV (0.1 LSB) budget, and the script exits 1 with
+met = 0. The bench steps VIN by 1 mV a conversion, so each spread is a count of one or two steps,
+and a spread of 2.0 mV can come from a true spread of just over 1 mV. A finer bench step would
+tell the two apart; it has not been run. Before the inputs were sampled, the same change of source
+moved every threshold by 70 to 124 mV.
 
 Switch fix attempts
 -------------------
@@ -229,4 +240,4 @@ Open
 - frontend_settled misses at every corner (worst 22.6 mV at ss_cold).
 - The aperture spread is 192 and 273 ps at ss_hot and ss_cold against 20 ps.
 - The front end against the slice benches misses at ss_hot by 0.06 mV (3.19 against 3.125 mV).
-- The source-resistance runs are not recorded.
+- The thresholds spread by up to 2.0 mV over 50 to 200 ohm of source against 1.25 mV.

@@ -3,24 +3,24 @@ Comparator slice layout (pf_cmp_t1, pf_cmp_t7, pf_cmp_t17, pf_cmp_t25)
 
 Each ballast group of the comparator is drawn as its own slice by ``layout/pf_cmp.py``, a gdstk
 script that takes the group's first tap (``make layout`` draws all four into ``build/layout/``).
-The four slices differ only in the ballast capacitor on DIP and DIN (1.3, 2.0, 2.4 and 2.5 um
+The four slices differ only in the ballast capacitor on DIP and DIN (none, 2.4, 2.8 and 3.0 um
 square), which sits in a slot sized for the largest, so every other shape is in the same place.
 The schematics are ``cells/pf_cmp_tN.spice``, each the shared core ``cells/pf_cmp_core.spice``
 with its two ballast MIMs.
 
 .. image:: layout_pf_cmp.png
 
-The picture is pf_cmp_t25 as drawn by ``make layout``. The slice is 112.4 x 44.9 um
-(5041 um2, the same for all four).
+The picture is pf_cmp_t25 as drawn by ``make layout``. The slice is 113.0 x 44.9 um
+(5070 um2, the same for all four).
 
 Floorplan
 ---------
 
 From the bottom up the slice holds:
 
-- the trim row, NMOS trim switches and the four NMOS halves of the trim inverters, on their own
-  VSS rail over a continuous ptap;
-- the trim channel, Metal3 tracks for the trim switches' drains and the trim code;
+- the trim row, the four NMOS halves of the trim inverters at the axis and each NMOS trim
+  switch under its own column of units, on their own VSS rail over a continuous ptap;
+- the trim channel, Metal3 tracks for the trim code and short ones for the switches' drains;
 - the capacitor field on Metal5 and TopMetal1, the P side left of the axis and the N side its
   mirror image on the right;
 - the VSS rail over a continuous ptap, directly on top of the field;
@@ -34,7 +34,10 @@ The field is drawn upside down against the first cut, so that the row of units o
 is its top row, about 7 um under the core row. The exit of DIP or DIN therefore rises about
 12 um on Metal4 through nothing but the VSS rail, where the first cut climbed 23 um through the
 trim channel and the trim row. In the core channel each exit keeps 0.6 um from the core
-row's stubs. The trim switches reach their bottom plates from below.
+row's stubs. Each bit's bottom plate drops on Metal4 straight to its switch below. With the
+switches packed at the axis, the plates ran along the trim channel side by side and took 7.0 to
+14.2 fF of wiring, about a third of it from one another, which shrank the steps of the small bits
+most (doc/failures/layout_trim_step.rst).
 Every NMOS diffusion lies within 4 um of a ptap and every PMOS diffusion within 3 um of the
 ntap, well inside LU.b's and LU.a's 20 um. Both VSS rails are tied to the field's VSS plates on
 Metal5.
@@ -71,7 +74,7 @@ signoff/pemroflash_slice.toml``):
      - first cut, P and N (fF)
    * - DIP, DIN
      - 16.1
-     - 16.7
+     - 16.6
      - 18.6, 19.4
    * - DIP, DIN without the units' own bottom plates
      - 11.2
@@ -79,8 +82,12 @@ signoff/pemroflash_slice.toml``):
      - 13.7, 14.1
    * - HP, HN
      - 10.9
-     - 11.2
+     - 11.3
      - 10.6, 11.2
+   * - bottom plates of bits 0 to 3
+     - 2.9, 5.7, 7.2, 11.2
+     - 2.9, 5.7, 7.2, 11.2
+     - 7.0, 9.8, 11.7, 14.2 (switches at the axis)
    * - OUTP, OUTN
      - 7.4
      - 7.5
@@ -94,7 +101,7 @@ signoff/pemroflash_slice.toml``):
      -
      - 7.9
 
-pf_cmp_t25 carries 0.1 fF more on each first-stage node. About 4.9 fF of DIP's load lies
+pf_cmp_t25 carries 0.25 fF more on each first-stage node. About 4.9 fF of DIP's load lies
 between its TopMetal1 strip and the units' own bottom plates. That part only enlarges each unit
 (about 2.45 fF in place of 2.15 fF, since TopMetal1 must be 1.64 um wide, wider than a unit) and
 does not cost trim step. DIN carries the centring unit's 0.4 fF of the same kind on top. Of the
@@ -109,10 +116,11 @@ was taken back.
 
 The trim units of each side form one array of two rows, the DIP row (top plates on one TopMetal1
 strip, bottom plates one Metal5 plate per bit) and under it the row of units to VSS (top plates
-one TopMetal1 strip per bit, on one VSS plate). Each bit's two rows are joined by a TopVia1 in the
-gap between them, where its Metal4 exit also leaves. Dummy units, both plates on VSS, line the
-array above and below and close its outer end, and the P side carries a dummy pair where the N
-side has its centring unit, so both sides see the same neighbours. LVS drops the dummies as
+one TopMetal1 strip per bit, on one VSS plate). Bits 1 to 3 have one unit to VSS under every
+other unit, and bit 0 has none. Each bit's two rows are joined by a TopVia1 in the gap between
+them, where its Metal4 exit also leaves. Dummy units, both plates on VSS, line the array above
+and below and close its outer end, and the P side carries a dummy pair where the N side has its
+centring unit, so both sides see the same neighbours. LVS drops the dummies as
 shorted. The dummy row next to the node's strip stands 3.64 um from it instead of the minimum
 1.64 um, and the dummy row's VSS plate ends under the dummy units instead of reaching to the
 node's strip.
@@ -131,53 +139,44 @@ figures are in doc/failures/layout_trim_step.rst.
      - Run
    * - DRC, kit's KLayout decks (LU.b, M1.e, M1.f, M2.e to M5.f and TM1.a among the rules run)
      - 0 errors in each of the four slices
-     - ``signoff run signoff/pemroflash_slice.toml``
+     - ``signoff run signoff/pemroflash_slice.toml --only drc,lvs``
    * - LVS, Magic and netgen
      - match for pf_cmp_t1, pf_cmp_t7, pf_cmp_t17 and pf_cmp_t25
      - same run
    * - wiring capacitance, all nets
-     - 212 fF a slice (first cut 221 fF)
-     - same run
+     - 202 fF a slice (first cut 221 fF)
+     - pf_cmp_t1's extraction in the cmpdec run below
    * - comparator_decision, ss_hot (tap 1, tap 31)
-     - 1.151 ns (1.151, 1.092), limit 1.2 ns, no wrong decision (first cut 1.145 ns)
-     - same run
+     - 1.136 ns (1.136, 1.108), limit 1.2 ns, no wrong decision (first cut 1.145 ns)
+     - ``signoff sim signoff/pemroflash.toml cmpdec --corner ss_hot`` with the layout keys
    * - comparator_decision, ss_cold (tap 1, tap 31)
-     - 1.180 ns (1.180, 1.092), limit 1.2 ns, no wrong decision (first cut 1.140 ns)
-     - same run
+     - 1.166 ns (1.166, 1.104), limit 1.2 ns, no wrong decision (first cut 1.140 ns)
+     - same, ``--corner ss_cold``
    * - energy a decision, ss_hot (tap 1, tap 31)
-     - 196 and 215 fJ, budget 200 fJ
-     - same run
-   * - decision at tt, schematic
-     - 0.509 ns, no wrong decision
-     - ``signoff sim signoff/pemroflash.toml cmpdec --corner tt --schematic``
-   * - trim reach at ss_cold, up and down (taps 1, 16, 31)
-     - 16.75 and 19.34 mV, limit 20 mV (first cut 16.2 and 17.9 mV, schematic 22.5 mV); steps
-       1.89 to 4.28 mV; mid-scale code within 1.1 mV of its tap
-     - ``signoff sim signoff/pemroflash.toml trimrange --corner ss_cold``
-   * - trim reach and step at tt (taps 1, 16, 31)
-     - 21.72 and 25.06 mV, limit 20 mV (first cut 20.8 and 23.3 mV, schematic 29.3 mV); steps
-       2.45 to 5.41 mV against the design range of 3.5 to 5 mV (first cut 2.45 to 4.00 mV)
+     - 183 and 222 fJ, budget 200 fJ
+     - same run as ss_hot
+   * - trim reach, smaller direction over taps 1, 16 and 31
+     - 31.3, 30.4, 24.7 and 33.7 mV at tt, ss_hot, ss_cold and ff_hot, limit 20 mV (first cut
+       16.2 mV at ss_cold)
+     - ``signoff sim signoff/pemroflash.toml trimrange`` at each corner
+   * - trim step at tt (taps 1, 16, 31)
+     - 3.62 to 5.31 mV against the design range of 3.5 to 5 mV
      - same, ``--corner tt``
 
-The decision row is met with 20 ps to spare at ss_cold, and the design target of 1.0 ns at ss is
-not met. At ss the slower of the two polarities sets the figure (1.151 against 0.993 ns at tap
-1, ss_hot), which points to an offset of a few millivolts in the drawn slice itself, as in the
-first cut. The decision at tt on the extraction was not rerun. On the first cut we reran the
-extracted tt deck with some parasitic capacitors taken out: without those on OUTP, OUTN and LAT
-it decided in 0.558 ns instead of 0.717 ns, without those on DIP and DIN in 0.761 ns (slower,
-although the first stage integrated in 297 ps instead of 411 ps). The latch outputs are
-therefore still the next layout step, with the NMOS and PMOS latch devices facing each other
-across a short channel of their own. They were not shortened here.
+The decision row is met with 34 ps to spare at ss_cold, and the design target of 1.0 ns at ss is
+not met. Tap 1 is the slower end at both slow corners; at ss_cold its first stage integrates for
+694 ps against 303 ps at tap 31, since its foot sees a tail of only 56 mV. The energy at tap 31
+is over its 200 fJ budget by 22 fJ. On the first cut we reran the extracted tt deck with some
+parasitic capacitors taken out: without those on OUTP, OUTN and LAT it decided in 0.558 ns
+instead of 0.717 ns, without those on DIP and DIN in 0.761 ns (slower, although the first stage
+integrated in 297 ps instead of 411 ps). The latch outputs are therefore still the next layout
+step, with the NMOS and PMOS latch devices facing each other across a short channel of their
+own. They were not shortened here.
 
-The trim still falls short. The wiring that dilutes the step came down from about 13.7 to
-11.2 fF a node, against the 3 fF that the schematic assumed, and the reach at ss_cold rose only
-from 16.2 to 16.75 mV up (tap 1) and from 17.9 to 19.34 mV down. trim_range needs 20 mV, so with
-the layout keys in signoff/pemroflash.toml that row failed at ss_cold. The keys were therefore
-taken out again, and the converter is signed off on the slices' schematics until the drawn slice
-holds the reach (signoff/pending, layout). doc/failures/layout_trim_step.rst gives the cause, the
-attempts and what is left. Larger trim units were tried and taken back, because they slowed the decision past the
-limit. At tt the steps now spread further than before: the largest, 5.41 mV where bit 3 turns
-on at tap 31, is over the design range, while tap 1 still steps by as little as 2.45 mV.
+The node's wiring, 11.2 fF beyond the units' own plates, was not cut further. The trim holds its
+reach on the extraction because the units were set against it: fewer units to VSS on the small
+bits, whose plates carry the most wiring a unit, and no ballast at taps 1 to 6. At tt the step
+exceeds 5 mV at three code transitions (5.12 to 5.31 mV, where bits 1 and 3 switch).
 
 Sign-off configuration
 ----------------------
@@ -186,12 +185,10 @@ Sign-off configuration
 bench. The decision row of an analog configuration is only judged when every cell that its bench
 holds is drawn, so the ladder and the clock generator are not listed there. ``benches/cmpdec.sp``
 includes ``cells/pf_ladder.spice`` and ``cells/pf_clkgen.spice`` itself, and a configuration that
-does list them (``signoff/pemroflash.toml``) replaces those copies with its own cells. The
-runs above on ``signoff/pemroflash.toml`` were made while it carried the four slices' layout key.
-It no longer does, so the converter's benches simulate the slices' schematics, which carry no
-wire load on DIP and DIN now that the drawn cells have lost theirs. Of the converter's benches
-only cmpdec, trimrange and power (on the first cut, 3.99 mW at tt against 3.10 mW on the schematic) were run on the extraction;
-the trim bench (trim_error) was not.
+does list them (``signoff/pemroflash.toml``) replaces those copies with its own cells. 
+``signoff/pemroflash.toml`` gives the four slices their layout key as well, so every converter
+bench that holds a slice (cmpdec, trimrange, trim, settle, ramp, sine, power and ramp500)
+simulates their extraction.
 
 The layout fault ``tests/faults/hold_capacitor_narrow.patch`` draws the N side's hold capacitor
 5.0 um wide. The slice configuration remakes the layout with it (``make layout``) and expects LVS

@@ -10,8 +10,11 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 
 # ballast side (um) by first tap, as in cells/pf_cmp_tN.spice
-BALLAST = {1: 1.3, 7: 2.0, 17: 2.4, 25: 2.5}
-BALLAST_SLOT = 2.5
+BALLAST = {1: 0, 7: 2.4, 17: 2.8, 25: 3.0}
+BALLAST_SLOT = 3.0
+# trim bits as in cells/pf_cmp_core.spice: units on the node, units to VSS, unit width (um)
+TRIM_BITS = [(1, 0, 1.14), (2, 1, 1.3), (4, 2, 1.14), (8, 4, 1.14)]
+CENTRING = (1, 1, 1.14)
 
 # layers of the kit's KLayout tech (drawing, pin, text)
 ACTIV, GATPOLY, PSD, NWELL, CONT = (1, 0), (5, 0), (14, 0), (31, 0), (6, 0)
@@ -188,6 +191,25 @@ def pin_x(device):
     return [x for _, x, _ in device.pins()]
 
 
+def under_columns(half_center, half_p, half_n, gap, exits):
+    """Left edges for a centre group, and each switch of the halves with its drain under its column's exit."""
+    placed = row_positions(half_center, [], [], gap)
+    width = sum(device.width for device in half_center) + gap * (len(half_center) - 1)
+    for half, side in ((half_p, -1), (half_n, 1)):
+        edge = -width / 2 if side < 0 else width / 2
+        mirror = side > 0
+        for device in sorted(half, key=lambda device: abs(exits[device.nets["D"]][0])):
+            drain = device.strips[1]
+            left = exits[device.nets["D"]][0] - (device.width - drain if mirror else drain)
+            if side < 0:
+                left = min(left, edge - gap - device.width)
+            else:
+                left = max(left, edge + gap)
+            placed.append((device, left, mirror))
+            edge = left if side < 0 else left + device.width
+    return placed
+
+
 # MIM capacitors
 
 def mim(drawing, x0, y0, width, length):
@@ -246,7 +268,8 @@ class Half:
         self.rect(VIA[4], x - 0.095, y - 0.095, x + 0.095, y + 0.095)
 
     def draw(self, node, bits):
-        """node: DIP or DIN; bits: [(net of the bottom plates, units)], outward from the axis."""
+        """node: DIP or DIN; bits: [(net of the bottom plates, units, units to VSS, unit width)],
+        outward from the axis."""
         hold = "HP" if node == "DIP" else "HN"
 
         # hold capacitor, top plate reached through a tab towards the axis
@@ -265,46 +288,52 @@ class Half:
         self.via4(10.84, -0.205)
         self.exit(node, 10.84, -0.205)
         side = self.ballast
-        self.mim(12.7, 0, side, side)
-        self.metal(6, 12.45, -0.245, 12.95 + side, 0.245 + side)
+        if side:
+            self.mim(12.7, 0, side, side)
+            self.metal(6, 12.45, -0.245, 12.95 + side, 0.245 + side)
 
         # unit columns
         columns, x = [], 17.4
-        for net, units in bits:
+        for net, units, grounds, width in bits:
             group = []
             for _ in range(units):
                 group.append(x)
-                x += 1.74
-            columns.append((net, group))
+                x += width + 0.6
+            columns.append((net, group, grounds, width))
             x += 3.28 - 1.74
         edge = x
         end = edge + 1.14
 
         # strip over the units of the node, up to the last unit that is on it
-        last = max(group[-1] for net, group in columns if net != "VSS")
-        self.metal(6, 10.21, -0.245, last + 1.39, 1.395)
+        last = max(group[-1] + width for net, group, _, width in columns if net != "VSS")
+        self.metal(6, 10.21, -0.245, last + 0.25, 1.395)
 
-        for net, group in columns:
-            first, right = group[0], group[-1] + 1.14
-            for x0 in group:
-                self.mim(x0, 0, 1.14, 1.15)
-                self.mim(x0, 5.175, 1.14, 1.15)
+        for net, group, grounds, width in columns:
+            first, right = group[0], group[-1] + width
+            # a bit with fewer units to VSS than on the node spreads them under every other unit
+            pitch = 1 if grounds == len(group) else 2
+            for index, x0 in enumerate(group):
+                self.mim(x0, 0, width, 1.15)
+                if index % pitch == 0 and index // pitch < grounds:
+                    self.mim(x0, 5.175, 1.14, 1.15)
             # bottom plate of the row on the node, raised to meet the linking via
             self.metal(5, first - 0.6, -0.6, right + 0.6, 1.75)
             self.metal(5, first - 0.6, 1.75, right + 0.6, 3.975)
-            self.topvia(first + 0.41, 3.665)
+            if grounds or net == "VSS":
+                self.topvia(first + 0.41, 3.665)
             if net == "VSS":
-                # unit pair held as a dummy: one top plate from the node's row up to the dummy row
+                # units held as dummies: one top plate from the node's row up to the dummy row
                 self.metal(6, first - 0.25, -0.245, right + 0.25, 9.85)
             else:
-                self.metal(6, first - 0.25, 3.035, right + 0.25, 6.57)
+                if grounds:
+                    self.metal(6, first - 0.25, 3.035, right + 0.25, 6.57)
                 self.via4(first + 0.895, 3.665)
                 self.exit(net, first + 0.895, 3.665)
 
         # dummy rows above and below, and the dummy column at the outer end
-        for x0 in [x for _, group in columns for x in group] + [edge]:
-            self.mim(x0, 8.455, 1.14, 1.15)
-            self.mim(x0, -3.28 - DUMMY_GAP, 1.14, 1.15)
+        for x0, width in [(x, width) for _, group, _, width in columns for x in group] + [(edge, 1.14)]:
+            self.mim(x0, 8.455, width, 1.15)
+            self.mim(x0, -3.28 - DUMMY_GAP, width, 1.15)
         self.mim(edge, 0, 1.14, 1.15)
         self.mim(edge, 5.175, 1.14, 1.15)
         outer = end + 1.6
@@ -418,8 +447,8 @@ def draw(first_tap):
     # capacitor field, P side to the left of the axis
     field = {}
     for side, node, bottom in ((-1, "DIP", "p"), (1, "DIN", "n")):
-        bits = [(f"B{bottom}{b}", 2 ** b) for b in range(4)]
-        bits.append(("Bnc" if node == "DIN" else "VSS", 1))
+        bits = [(f"B{bottom}{b}", *TRIM_BITS[b]) for b in range(4)]
+        bits.append(("Bnc" if node == "DIN" else "VSS", *CENTRING))
         half = Half(drawing, side, BALLAST[first_tap])
         reach = half.draw(node, bits)
         for net, (x, y) in half.exits.items():
@@ -427,8 +456,11 @@ def draw(first_tap):
     field_top, field_bottom = FIELD_TOP, FIELD_BOTTOM
 
     # rows in x
+    # Each trim switch sits under its own column, so a bottom plate drops straight to its switch.
+    # Run along the trim channel to switches at the axis, the plates took 7.0 to 14.2 fF of wiring
+    # (2.9 to 11.2 fF now), about a third of it from one another.
     rows = {
-        "trim": row_positions(devices(TRIM_CENTER), devices(TRIM_P), devices(TRIM_N), 0.45),
+        "trim": under_columns(devices(TRIM_CENTER), devices(TRIM_P), devices(TRIM_N), 0.45, field),
         "core": row_positions(devices(CORE_CENTER), devices(CORE_P), devices(CORE_N), 0.45),
     }
 

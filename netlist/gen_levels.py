@@ -10,14 +10,14 @@ SLICES = 31
 # Ballast of each comparator by tap group (um2 of MIM on each first-stage node, each a square on
 # the 5 nm grid). Each group is its own drawn slice, pf_cmp_tN after its first tap, whose
 # hand-written cell holds these sizes. The trim step follows ID/gm, which rises along the
-# ladder, so the upper groups carry more ballast. Tap 1 at ss_cold has the shortest reach, so
-# the lowest group has little more than the smallest legal MIM, and it ends at tap 6 so that
-# its last tap still steps by under 5 mV at tt.
+# ladder, so the upper groups carry more ballast. Tap 1 at ss_cold has the shortest reach and the
+# slowest decision, so the lowest group has none, and it ends at tap 6 so that its last tap
+# still steps by about 5 mV at tt.
 BALLAST_GROUPS = [
-    (1, 6, 1.69),
-    (7, 16, 4),
-    (17, 24, 5.76),
-    (25, 31, 6.25),
+    (1, 6, 0),
+    (7, 16, 5.76),
+    (17, 24, 7.84),
+    (25, 31, 9),
 ]
 
 # VIN wire along 31 slices, about 320 um of Metal3 at 0.2 fF/um

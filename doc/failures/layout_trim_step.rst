@@ -81,16 +81,87 @@ decision to 1.74 ns at tap 31, ss_hot, while at ss_cold one decision at tap 1 ne
 run). A smaller ballast cannot help tap 1 either, because its group already sits close to the
 smallest legal MIM. The second, third and fourth rows were all taken back.
 
+The bottom plates
+-----------------
+
+The node's wiring was only half of it. The extraction of the fifth row also put 7.0, 9.8, 11.7
+and 14.2 fF of wiring on the bottom plates of bits 0 to 3 (pf_cmp_t1, P side, measured on the
+first try of the new units below, which had the same routing). The plates ran along the trim
+channel, side by side 0.42 um apart, to switches packed at the axis, and about a third of that
+wiring was coupling from one plate to the next. An off unit loads its node through its plate, so
+wiring to ground on the plate works as more units to VSS and shrinks the step. It also shrinks
+it most for the small bits, whose plates carry the same track for fewer units, so the steps
+stopped being binary.
+
+Each trim switch is now placed under its own column, so a plate drops straight to its switch
+and no plate runs beside another. That brought the plates down to 2.9, 5.7, 7.2 and 11.2 fF.
+The units were then set against the extraction, each row below drawn, extracted and run with
+``signoff sim signoff/pemroflash.toml trimrange`` and ``cmpdec`` on the slices' layouts. The
+units to VSS are given per bit as a count against the units on the node.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Units (bit 0; bit 1; bits 2 and 3), centring, switches, ballast
+     - reach at ss_cold (mV)
+     - steps at tt (mV)
+     - decision at tap 1, ss_cold (ns)
+   * - one to VSS for one, bit 0 1.4 um wide; one for two; one for two. Two centring units
+       over one to VSS. Switches at the axis, the earlier ballast.
+     - not run to the end
+     - not run to the end
+     - 1.33
+   * - as above, switches under their columns
+     - 21.5
+     - not finished in 12 minutes (at ss_cold the step at code 1000 was 1.7 times the step at
+       code 0001)
+     - 1.26
+   * - none for bit 0; one for two, 1.3 um wide; one for two. Two centring units over one to
+       VSS. Switches under their columns, the earlier ballast.
+     - 22.8
+     - 3.44 to 5.59
+     - 1.36
+   * - as above, with one centring unit over one to VSS
+     - 23.2
+     - 3.44 to 5.50
+     - 1.18
+   * - as above, with no ballast at taps 1 to 6 and more at the other groups, but one to VSS for
+       one on bits 2 and 3
+     - not run to the end
+     - not run to the end
+     - 1.34
+   * - as the fourth row, with no ballast at taps 1 to 6 and more at the other groups (the
+       present slice)
+     - 24.7
+     - 3.62 to 5.31
+     - 1.17
+
+The trial copy of the fourth row drew the layout given in the row, but its schematic still held
+one unit to VSS for one on bits 2 and 3, so it would not have passed LVS. Its figures are of the
+extracted layout, which is all that the benches simulate. The rows of other trial copies (units
+of 1.3 and 1.4 um on every bit, bit 0 without units to VSS at 1.2 um wide, and bits 0 and 1
+both without units to VSS, which did not finish within 12 minutes) are left out. Their layouts
+too drew only every other unit to VSS on bits 2 and 3, whatever their schematics asked for, and
+they were used only to find the direction.
+
+Two things cost decision time at tap 1 at ss_cold, and why was not probed. One more unit to VSS
+on every two units of bits 2 and 3 cost 0.18 ns (fifth row against the last), and a second
+centring unit cost 0.18 ns (third row against the fourth). The second centring unit had put code
+1000 0.4 to 1.2 mV below its tap at ss_cold, where one unit leaves it 0.7 to 1.4 mV above, and
+the trim takes that up.
+
 Fix
 ---
 
-Not complete. The present layout keeps the new floorplan (the field directly under the core row,
-the trim row and its channel below the field) with the first cut's core row, so CLK reaches HP
-and HN alike (0.07 and 0.10 fF). The wiring that dilutes the step came down from about 13.7 to
-11.2 fF on DIP, and the reach at ss_cold rose only from 16.2 to 16.75 mV up and from 17.9 to
-19.34 mV down, so trim_range still fails there on the extraction. Until it holds, the
-converter's sign-off keeps the slices' schematics (signoff/pending, layout). The rest sits mostly in the 25 um track between
-the pair's halves and in the field. The input pair drawn as one interdigitated group with shared sources (about 4.5 um
-wide) beside the foot, with the exits landing on its drains and the CLK stubs kept clear of the
-hold nodes' stubs, would remove most of the track, and the hold capacitors moved away from the
-axis would let the node's strip start next to the pair.
+The trim switches sit under their columns, bits 1 to 3 carry one unit to VSS for every two on
+the node, bit 0 carries none and bit 1 has 1.3 um units, and the lowest ballast group has no
+ballast while the others carry 5.76, 7.84 and 9 um2 (cells/pf_cmp_core.spice and
+cells/pf_cmp_tN.spice). On the extraction trimrange reaches 31.3, 30.4, 24.7 and 33.7 mV at
+tt, ss_hot, ss_cold and ff_hot, and the steps at tt are 3.62 to 5.31 mV on taps 1, 16 and 31.
+cmpdec decides in 1.136 and 1.166 ns at tap 1 at ss_hot and ss_cold, and in 1.108 and 1.104 ns
+at tap 31. The converter's sign-off now simulates the extracted slices.
+
+The node's wiring (16.1 fF on DIP) was not cut further. The step at tt is over 5 mV at three code
+transitions (5.12 to 5.31 mV), where the design aims at 5 mV. On the schematic, which has no
+plate wiring, bits 0 and 1 step by more than their share, so the schematic's trim is no longer
+binary; the converter's figures come from the extraction.
