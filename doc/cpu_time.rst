@@ -244,11 +244,109 @@ Runs added since
      - ``make -k -j2 crossings``
      - about 22 minutes of one core a condition, 130 in all
 
-The converter's benches do not simulate the drawn slices yet (signoff/pending, layout). The one
-power run on the extraction took about 1.4 times the schematic's time beside the same load, so
-with every converter bench on the extraction CI would need roughly 150 more minutes of CPU.
+A clean-clone run of ``.ci/run`` at commit 90f9469, with an empty HOME and nothing beside it on
+the 8-core build machine, passed after 61.0 minutes and 303 minutes of CPU (user 18170 s, system
+32 s), with the converter on the slices' schematics and the drawn slices signed off on their own.
+Its runs took, from each run folder's first and last file:
 
-The cut to about 200 core-minutes is still open. The four corner ramps (128 conversions each,
-as the ramp_codes row is written) and the sine take about 160 of the 335 minutes, the ten trim
-samples about 65 after the change above, and the bubble bench with its planted fault about 50.
-On 2 cores the run would take about 165 minutes, over the 120 allowed.
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Bench
+     - Corners or samples
+     - Time each
+   * - ramp
+     - tt, ss_hot, ss_cold, ff_hot
+     - 27.4, 23.8, 25.5, 29.0 min
+   * - sine
+     - tt
+     - 29.5 min
+   * - trim
+     - ten samples at tt
+     - 356 to 392 s (61 min in all)
+   * - bubble
+     - four corners
+     - 368 to 393 s
+   * - bubble under the planted fault
+     - as the faults group runs it
+     - 381 s
+   * - ramp500
+     - ss_hot, ss_cold
+     - 483, 512 s
+   * - power
+     - tt
+     - 506 s
+   * - encdelay
+     - ss_hot
+     - 302 s
+   * - trimrange
+     - four corners
+     - 287 to 322 s
+   * - settle
+     - four corners
+     - 87 to 94 s
+   * - cmpdec
+     - ss_hot, ss_cold (and on the extracted slices)
+     - 18, 19 s (30, 30 s)
+
+Since commit 9f925be every bench that holds a comparator slice simulates the four drawn slices'
+extraction. A clean-clone run of ``.ci/run`` at that commit, with an empty HOME and nothing
+beside it on the 8-core build machine, passed after 84.8 minutes and 454 minutes of CPU (user
+27176 s, system 48 s). Its runs took:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Bench
+     - Corners or samples
+     - Time each
+   * - ramp
+     - tt, ss_hot, ss_cold, ff_hot
+     - 44.4, 38.3, 41.0, 46.1 min
+   * - sine
+     - tt
+     - 41.0 min, started 38 minutes into the run
+   * - trim
+     - ten samples at tt
+     - 549 to 644 s (101 min in all)
+   * - bubble
+     - four corners
+     - 411 to 430 s
+   * - bubble under the planted fault
+     - as the faults group runs it
+     - 349 s
+   * - power
+     - tt
+     - 800 s
+   * - ramp500
+     - ss_hot, ss_cold
+     - 696, 723 s
+   * - trimrange
+     - four corners
+     - 512 to 562 s
+   * - encdelay
+     - ss_hot
+     - 338 s
+   * - settle
+     - four corners
+     - 160 to 182 s
+   * - cmpdec
+     - ss_hot, ss_cold (and in the slice's own configuration)
+     - 31, 43 s (23, 23 s)
+
+The extraction made the benches that hold slices 1.4 to 1.9 times slower than in the run at
+90f9469 (sine 1.4, ramps and power 1.6, trim 1.5 to 1.65, trimrange 1.7 to 1.8, settle 1.8 to
+1.9), and the bubble and encdelay benches, which hold no slice, about 1.1 times. The whole run
+grew from 303 to 454 core-minutes. The sine started 38 minutes into the run, once the ramps and
+the trim samples had freed cores, so it set the end of the spec group, and the faults group and
+the slice's configuration took about 7 minutes after it.
+
+The cut to about 200 core-minutes is missed by more than twice. The four corner ramps (128
+conversions each, as the ramp_codes row is written) and the sine take 211 of the 454 minutes, the
+ten trim samples 101 and the bubble bench with its planted fault 34. On 2 cores the run would take
+at least 227 minutes, over the 120 allowed. What would cut it is a cheaper conversion (fewer time
+points in each 4 ns cycle, or fewer PSP devices in the converter's slices), which has not been
+tried on the extraction.
+

@@ -30,9 +30,9 @@ First review
      - tests/test_trim_search.py (a comparator 0.9 step past a boundary picks the upper code),
        the trim bench's per-slice code, step and residual.
      - Met. tests/test_trim_search.py passes, and the trim bench at tt prints every slice's
-       code, step and residual. With sampled inputs (DR10) the untrimmed thresholds lie within
-       13 to 25 mV of ideal, inside the reach, and the worst residual was 2.05 to 2.58 mV
-       over the row's ten samples (``signoff sim`` of trim at tt, schematic).
+       code, step and residual. On the extracted slices (CI run at 9f925be) the untrimmed
+       thresholds lie within 15.25 to 24.25 mV of ideal, inside the reach, and the worst
+       residual was 2.06 to 2.69 mV over the row's ten samples.
    * - DR2
      - Trim units on one node only give 5.8 mid-scale steps of reach and leave 2 to 4 mV of
        offset at mid-scale.
@@ -234,9 +234,10 @@ now samples both inputs, which changed the architecture, so these cases are kept
      - sine and ramp at tt, the trim bench, the slices' DC thresholds (aperture deck), the
        front end with a shared VIN at every corner, the 50 to 200 ohm runs and a settled-node
        bench in CI.
-     - Met at tt on the schematic: sine within 1 LSB, ramp 32 codes within 1 LSB, trim
-       residual 2.05 to 2.58 mV on ten samples, thresholds at code 1000 0.6 to 1.6 mV above
-       taps 1, 16 and 31. The first switch sizes moved the thresholds by up to 37 mV
+     - Met on the extracted slices (CI run at 9f925be): sine at tt within 1 LSB, ramp 32 codes
+       within 1 LSB at every corner, trim residual 2.06 to 2.69 mV on ten samples at tt. On the
+       schematic, before the slice was drawn, the thresholds at code 1000 lay 0.6 to 1.6 mV
+       above taps 1, 16 and 31. The first switch sizes moved the thresholds by up to 37 mV
        (doc/failures/switch_injection.rst). The front end with a shared VIN (``make
        frontend-check``) puts all 31 thresholds 0 to +4.0 mV from ideal at tt, -2.0 to +4.0 mV
        at ss_hot, -4.0 to +3.0 mV at ss_cold and +3.5 to +6.5 mV at ff_hot. Against the slice
@@ -247,9 +248,10 @@ now samples both inputs, which changed the architecture, so these cases are kept
        ``make frontend-check``, at 90f9469) the worst threshold spread over the three sources is
        2.0 mV at taps 2 and 7 against 1.25 mV, so the source budget is missed; the other 29 taps
        spread 0 to 1 mV, one or two of the bench's 1 mV steps (doc/notes_frontend.rst).
-       The settle bench (row frontend_settled) misses at every corner, 3.98, 15.4, 22.6 and
-       1.34 mV at tt, ss_hot, ss_cold and ff_hot against 1.25 mV
-       (doc/failures/frontend_settling.rst), and the offset sigma is 7.7 to 9.0 mV against
+       The settle bench (row frontend_settled) misses at every corner, 9.35, 31.4, 39.7 and
+       1.53 mV at tt, ss_hot, ss_cold and ff_hot against 1.25 mV on the extracted slices (CI
+       run at 9f925be; 3.98, 15.4, 22.6 and 1.34 mV on the schematic,
+       doc/failures/frontend_settling.rst), and the offset sigma is 7.7 to 9.0 mV against
        6.5 mV. Open, on the pending list (frontend, frontend_settled).
    * - DR11
      - At ss_cold a small PMOS switch alone carries the low taps, so tracking is slow there and
@@ -262,8 +264,8 @@ now samples both inputs, which changed the architecture, so these cases are kept
        is 11.6 kohm at 0.65 V at ss_cold (4.27, 2.44, 1.71 and 1.34 kohm at 0.75, 0.85, 0.95
        and 1.05 V, ``make switchres``). aperture spreads 79 ps at tt, 192 ps at ss_hot and
        273 ps at ss_cold (``make aperture``), worst at tap 1, where the switch is
-       weakest. After the full-scale step the hold nodes are 22.6 mV from settled at ss_cold
-       (settle). A 12 um PMOS with dummies reached 1.94 kohm but spread the thresholds along
+       weakest. After the full-scale step the hold nodes are 39.7 mV from settled at ss_cold
+       (settle, extracted; 22.6 mV on the schematic). A 12 um PMOS with dummies reached 1.94 kohm but spread the thresholds along
        the ladder by 6.9 to 16.5 mV (doc/failures/frontend_settling.rst). Open, on the pending
        list (frontend, frontend_settled).
    * - DR12

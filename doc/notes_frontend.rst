@@ -237,7 +237,7 @@ Open
 ----
 
 - The switch misses 2 kohm at ss_cold below about 0.9 V (11.6 kohm at 0.65 V).
-- frontend_settled misses at every corner (worst 22.6 mV at ss_cold).
+- frontend_settled misses at every corner (worst 39.7 mV at ss_cold on the extracted slices, 22.6 mV on the schematic).
 - The aperture spread is 192 and 273 ps at ss_hot and ss_cold against 20 ps.
 - The front end against the slice benches misses at ss_hot by 0.06 mV (3.19 against 3.125 mV).
 - The thresholds spread by up to 2.0 mV over 50 to 200 ohm of source against 1.25 mV.

@@ -83,6 +83,19 @@ residuals are set by the code steps (3.50 to 6.50 mV in this run), since the nea
 is kept. Every untrimmed threshold lies within 25.3 mV of its ideal, inside the 29.3 mV reach
 that trimrange measured at tt.
 
+Since then the slices are drawn, and the trim bench simulates their extraction with the trim
+units set against it (doc/notes_cmp.rst, Trim). In the CI run at commit 9f925be the ten samples
+gave, in order:
+
+==============================  ==============================================================
+error_after_mv                  2.44, 2.19, 2.69, 2.44, 2.31, 2.31, 2.06, 2.19, 2.56, 2.31
+error_before_mv                 18.75, 17.75, 24.25, 21.25, 15.75, 20.75, 17.25, 15.25, 17.75,
+                                18.25
+==============================  ==============================================================
+
+The row is met on every sample, worst 2.69 mV, and every untrimmed threshold lies within the
+31.3 mV reach that trimrange measures at tt on the extraction.
+
 Run time
 --------
 

@@ -16,6 +16,19 @@ ss_cold    21.3, 22.3, 22.6 mV    2.5 mV    1.6 mV   2.3 mV
 ff_hot     0.6, 0.7, 0.7 mV       0.3 mV    1.1 mV   1.3 mV
 =========  =====================  ========  =======  ==========================
 
+With the slices' extraction (the CI run at commit 9f925be) the same bench reads further out.
+Each hold node there carries about 11 fF of wiring beside its 40 fF capacitor, which the switch
+must charge as well; no run has separated that from the rest of the extraction.
+
+=========  =====================  ========  =======  ==========================
+Corner     HP, slices 1/16/31     VIN       tap 16   HN, slice 16
+=========  =====================  ========  =======  ==========================
+tt         8.8, 9.2, 9.3 mV       2.1 mV    1.7 mV   2.2 mV
+ss_hot     29.4, 30.6, 31.4 mV    3.3 mV    3.9 mV   5.3 mV
+ss_cold    37.5, 38.6, 39.7 mV    2.7 mV    3.2 mV   4.4 mV
+ff_hot     1.0, 1.1, 1.1 mV       0.4 mV    1.2 mV   1.5 mV
+=========  =====================  ========  =======  ==========================
+
 Reading the nodes where SMP starts to fall (90% of the supply) instead of at its midpoint gives
 the same hold-node figures within 0.1 mV, so they come from tracking and not from the switches'
 charge at the edge.

@@ -45,49 +45,52 @@ VREFN ┴────────────┴──── ... ───┴ VR
 ## Results
 
 Each figure names its bench and whether it comes from the schematic or the extracted layout. The
-converter's figures are those of the last recorded CI run (whole `signoff run`, SIGNOFF OPEN, on
-the slices' schematics with 3 fF of wire load on each first-stage node, which the drawn cells no
-longer carry). The drawn slice's figures are from `signoff run signoff/pemroflash_slice.toml`.
-Rows not yet met are on the pending list, signoff/pending, with their reasons. Run times are in
-doc/cpu_time.rst.
+converter's figures are those of the last recorded CI run (whole `signoff run` at commit 9f925be,
+SIGNOFF OPEN), in which every bench that holds a comparator slice simulates the four drawn
+slices' extraction. The drawn slice's own sign-off (`signoff run signoff/pemroflash_slice.toml`)
+ended SIGNOFF PASS in the same run. Rows not yet met are on the pending list, signoff/pending,
+with their reasons. Run times are in doc/cpu_time.rst.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench, netlist | Status |
 |---|---|---|---|---|---|---|---|
-| bubble_correction | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic | met |
+| bubble_correction | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic (no slice in it) | met |
 | bubble_eval_order (own) | 0 | 0 | 0 | 0 | 0 | bubble, schematic | met |
 | encoder_delay | 1.2 ns | | 1.054 ns | | | encdelay, schematic | met |
 | late_decision_union (own) | 0 | | 0 | | | encdelay, schematic | met |
-| comparator_decision | 1.2 ns | | 0.81 ns | 0.83 ns | | cmpdec, schematic | met |
-| comparator_decision, drawn slice | 1.2 ns | | 1.151 ns | 1.180 ns | | cmpdec, extracted | met |
-| trim_range | 20 mV | 29.3 mV | 30.0 mV | 22.5 mV | 32.6 mV | trimrange, schematic | met |
-| power | 4 mW | 3.10 mW | | | | power, schematic | met |
-| function_typical | 1 LSB | 1 LSB | | | | sine, schematic | met |
-| function_corners | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp, schematic | met |
-| ramp_codes | 32 | 32 | 32 | 32 | 32 | ramp, schematic | met |
-| trim_error | 3.75 mV | 2.58 mV, worst of 10 samples | | | | trim, schematic | met |
-| trim_error_before (stretch) | none | 12.8 to 25.2 mV | | | | trim, schematic | printed |
-| frontend_settled (own) | 1.25 mV | 3.98 mV | 15.4 mV | 22.6 mV | 1.34 mV | settle, schematic | not met |
+| comparator_decision | 1.2 ns | | 1.136 ns | 1.166 ns | | cmpdec, extracted | met |
+| trim_range | 20 mV | 31.3 mV | 30.4 mV | 24.7 mV | 33.7 mV | trimrange, extracted | met |
+| power | 4 mW | 3.89 mW | | | | power, extracted | met |
+| function_typical | 1 LSB | 1 LSB | | | | sine, extracted | met |
+| function_corners | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp, extracted | met |
+| ramp_codes | 32 | 32 | 32 | 32 | 32 | ramp, extracted | met |
+| trim_error | 3.75 mV | 2.69 mV, worst of 10 samples (2.06 to 2.69) | | | | trim, extracted | met |
+| trim_error_before (stretch) | none | 15.25 to 24.25 mV | | | | trim, extracted | printed |
+| frontend_settled (own) | 1.25 mV | 9.35 mV | 31.4 mV | 39.7 mV | 1.53 mV | settle, extracted | not met |
 | encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
-| ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, schematic | not met |
+| ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, extracted | not met |
 | sndr, model_agreement | 28 dB, 0.15 LSB | | | | | no model yet | not built |
 | tracker rows | | | | | | no tracker yet | not built |
 
-The frontend_settled figures come from `signoff sim` of the settle bench at each corner, before
-the slice was split into its drawn cells; the settle bench joined CI with this list. On the drawn
-slices' extraction the trim reach is 21.7 mV at tt and 16.75 mV at ss_cold (trimrange,
-extracted), short of trim_range at ss_cold, and the power of the first cut's extraction was
-3.99 mW at tt (power, extracted). The blocks' shortest benches hold their rows at six crossings of
-the supply, temperature and passive ranges (doc/crossings.rst, schematic).
+The bubble and encdelay benches hold the encoder and the evaluation timing alone, so they have no
+slice to extract. The trim bench's run folder holds the netlist it simulates (cells.spice), whose
+four slices are headed "extracted by Magic", although signoff's note on trim_error_before calls
+the figure measured on the schematic (signoff/pending, trim_label). On the extraction cmpdec decides at tap 1 in 1.136 and 1.166 ns and at tap 31
+in 1.108 and 1.104 ns (ss_hot, ss_cold), and trimrange steps by 3.62 to 5.31 mV at tt on taps 1,
+16 and 31. The blocks' shortest benches held their rows at six crossings of the supply,
+temperature and passive ranges on the schematic, before the slice was drawn (doc/crossings.rst);
+they have not been run on the extraction.
 
 The sampled front end meets the specification's rows at every corner, but several of its own
 budgets are open (signoff/pending, rows frontend and frontend_settled, doc/notes_frontend.rst).
 The input switch is 11.6 kohm at 0.65 V at ss_cold against 2 kohm, because a wider PMOS switch
 moved the thresholds apart (doc/failures/switch_injection.rst, doc/failures/frontend_settling.rst),
-so the hold nodes are 4.0 to 22.6 mV from settled after a full-scale step and the aperture spread
-(aperture bench) is 79 ps at tt, 192 ps at ss_hot and 273 ps at ss_cold against 20 ps. With a
-shared VIN the front end puts all 31 thresholds -4.0 to +6.5 mV from ideal over the four corners
-(`make frontend-check`, mid-scale trim), within 2.56 mV of the slice benches except at ss_hot
-(3.19 mV against 3.125 mV).
+so the hold nodes are 9.35 to 39.7 mV from settled after a full-scale step (extracted) and the
+aperture spread (aperture bench, schematic) is 79 ps at tt, 192 ps at ss_hot and 273 ps at
+ss_cold against 20 ps. With a shared VIN the front end puts all 31 thresholds -4.0 to +6.5 mV
+from ideal over the four corners (`make frontend-check`, mid-scale trim, schematic), within
+2.56 mV of the slice benches except at ss_hot (3.19 mV against 3.125 mV), and VIN through 50,
+100 and 200 ohm moves a threshold by up to 2.0 mV against 1.25 mV (`make frontend-source`, tt,
+schematic).
 
 ## Commands
 
