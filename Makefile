@@ -41,19 +41,19 @@ help:
 	@echo "make -k -j4 crossings  each block's shortest bench at the crossings of the ranges"
 
 # the full sine, CI's function_typical bench
-sine: tools netlists
+sine: requirements tools netlists
 	signoff sim $(CONFIG) sine --corner tt --out build/sine_tt
 	$(PYTHON) benches/plot_conversion.py build/sine_tt/spec/sine/tt/record.txt build/conversion_tt.png
 
-netlists:
+netlists: requirements
 	$(PYTHON) netlist/gen_encoder.py
 	$(PYTHON) netlist/gen_levels.py
 	$(PYTHON) benches/gen_converter_benches.py
 
-test:
+test: requirements
 	$(PYTHON) -m pytest -q tests
 
-sizing:
+sizing: requirements
 	$(PYTHON) sizing/sweep.py
 
 # comparator aperture delay at taps 1, 16 and 31, both slow corners
@@ -78,7 +78,7 @@ clean:
 	rm -rf build
 
 # drawn comparator slices, one for each ballast group, and a picture of the last
-layout:
+layout: requirements
 	for tap in 1 7 17 25; do $(PYTHON) layout/pf_cmp.py $$tap --out build/layout || exit 1; done
 	$(PYTHON) layout/plot.py build/layout/pf_cmp_t25.gds doc/layout_pf_cmp.png
 
@@ -109,7 +109,7 @@ slice-thresholds:
 FRONT_LOG = build/frontend_check_$(1)/spec/frontend_check/$(1)/run.log
 SOURCE_LOG = build/frontend_source_$(1)/spec/frontend_check/tt_rsource_*/run.log
 
-frontend-compare:
+frontend-compare: requirements
 	status=0; \
 	for corner in $(CORNERS); do \
 	    $(PYTHON) measure/frontend.py agreement $(call FRONT_LOG,$$corner) \

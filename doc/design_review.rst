@@ -3,8 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was built, by working concrete cases through it and
 recomputing its budgets. A second review of the plan and the specification added the cases
-R1 to R5 below, and a review of the first whole converter added DR10 to DR13, which replaced its
-input network with sampled inputs. Each row gives the failing case, how much it matters, the fix that is now in the
+R1 to R5 below, a review of the first whole converter added DR10 to DR13, which replaced its
+input network with sampled inputs, and a review of the drawn slice added DR14 to DR23. Each row gives the failing case, how much it matters, the fix that is now in the
 design, the test or run that covers it and where it stands. Figures name the run that made them
 and come from the schematic; the drawn slice's figures are in doc/notes_layout.rst.
 
@@ -293,3 +293,102 @@ now samples both inputs, which changed the architecture, so these cases are kept
        build machine with seven other simulations running, codes within 1 LSB of the input
        (schematic). With ngspice left off PATH, ``make`` stopped with "missing tool: ngspice".
 
+
+Review of the drawn slice
+-------------------------
+
+The landing with the drawn slice was read as netlists, layout and runs, and the revised front end
+was worked through by arithmetic against the whole plan. DR14 to DR20 and DR22 change the front
+end and the slice, which are redesigned after the model, the tracker and the datasheet, so they
+are open here and their rows stand on the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 10 22 22 18
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Status
+   * - DR14
+     - The CMOS input switch is 11.6 kohm at 0.65 V at ss_cold, so after a full-scale step the
+       extracted hold nodes are 9.4, 31 and 40 mV from settled when SMP falls (tt, ss_hot,
+       ss_cold), and the sampling instant moves by 79, 192 and 273 ps from tap 1 to tap 31.
+     - breaks sndr and the function at the slow corners for fast inputs
+     - An NMOS switch on each input with its gate bootstrapped to its input plus VDD (pf_boot).
+     - frontend_settled at every corner for steps both ways, the aperture spread as a CI row,
+       the switch's resistance at every corner, the transistor sine at ss_hot and ss_cold
+       against the model.
+     - Open. The model now reads the aperture and tracking of the present switch at the slow
+       corners (doc/notes_model.rst), and the pending rows frontend and frontend_settled hold
+       the figures.
+   * - DR15
+     - A bootstrapped NMOS on VIN's side against a CMOS switch on the tap's side leaves about
+       1.1 fC more on VIN's hold node, so thresholds rise 15 to 23 mV.
+     - breaks function_corners and trim_error
+     - The same switch and bootstrap on both inputs.
+     - A CI row on the untrimmed thresholds of taps 1, 16 and 31 with nominal devices (within
+       6 mV).
+     - Open, with the front end.
+   * - DR16
+     - The tap side restores its hold node after the kick through the same weak switch, so the
+       kick residue follows the previous decision by 3.2 to 5.3 mV at ss.
+     - breaks the previous-decision budget
+     - The symmetric switch of DR15, and the ladder's slowest mode inside the shared-nodes
+       budget.
+     - A CI row on a slice's threshold after a high and a low previous decision (1.25 mV).
+     - Open, with the front end. The model takes the present shift from its own block run.
+   * - DR17
+     - 31 bootstraps lifting from VIN draw about 0.2 pC at the start of every track half.
+     - breaks the source-impedance budget at ss_hot
+     - Each gate node precharged to VDD before the lift.
+     - ``make frontend-source`` at tt and ss_hot.
+     - Open, with the front end.
+   * - DR18
+     - A boosted node cannot come out of a DC operating point, and the trim deck starts each
+       round from one.
+     - voids the trim at the converter's thresholds
+     - One pf_boot on each input of each slice, and every bench that holds a slice starts in
+       the hold half and runs a whole track half before its first sample.
+     - The trim deck's thresholds against ``make frontend-check`` within 0.25 LSB.
+     - Open, with the front end.
+   * - DR19
+     - The drawn slice makes a 1.39 mm column against the 320 um that the wire loads assume.
+     - breaks the aperture and skew budgets
+     - A slice pitch of at most 15 um, and every net along the column as 31 R-C segments fed
+       at the middle.
+     - The aperture bench reads the middle slice as well as the ends.
+     - Open, with the redrawn slice.
+   * - DR20
+     - pf_srlatch's direct-reset devices have their sources on the comparator outputs, so a
+       threshold follows the latch's starting state by 2.0 to 2.7 mV.
+     - breaks the previous-decision budget
+     - No device of pf_srlatch with a source or drain on a comparator output.
+     - The previous-decision row of DR16, from both latch states.
+     - Open, on the pending list (srlatch_state).
+   * - DR21
+     - The pending row trim_label called signoff's "on the schematic" label on the trim figures
+       a fault of the tool, but the trim bench holds the ladder, the clock generator and the
+       latches as schematics, so the label is true.
+     - a false exception
+     - The row is dropped, and the README says which cells each figure simulates extracted.
+     - None.
+     - Done. signoff/pending no longer holds trim_label.
+   * - DR22
+     - The extracted decision at 6.25 mV is 1.154 ns at ss_cold against 1.2 ns, and the new
+       switches and a compact redraw both change the first-stage nodes.
+     - thin margin on a binding row
+     - Hold it at or below 1.0 ns on the extraction through the redesign.
+     - The slice configuration's cmpdec at ss_hot and ss_cold.
+     - Open, with the redrawn slice.
+   * - DR23
+     - CI took 454 core-minutes and 84.8 minutes on 8 cores with the extraction, near the
+       120 minutes on a machine 1.4 times slower, before the model, the agreement, the d_cosim
+       runs and their faults.
+     - stops a landing
+     - Every new bench at most 10 minutes a corner, CI under 100 minutes on 8 cores, and the
+       extraction's cost per conversion measured.
+     - doc/cpu_time.rst bench by bench, and .ci/run's printed wall time.
+     - See doc/cpu_time.rst for the run of this landing.

@@ -12,9 +12,9 @@ Every block is a hand-written SPICE subcircuit on the kit's 1.2 V devices, sized
 and delay tables in sizing/. Each comparator slice samples VIN and its ladder tap onto its own hold
 capacitors before it evaluates, so the comparators' kick never reaches VIN or the ladder. The
 comparator slice is drawn with gdstk (layout/pf_cmp.py, one cell for each ballast group) and
-signed off on its own, extracted. The whole converter is still signed off on the slices'
-schematics, because the drawn slice's first-stage wiring cuts the trim reach below its row
-(signoff/pending, layout).
+signed off on its own, extracted. Every converter bench that holds a slice simulates the four
+drawn slices' extraction, beside the schematics of the ladder, the clock generator, the latches
+and the encoder, which are not drawn yet.
 
 ```
  VIN ─┬───────────┬──── ... ───┐
