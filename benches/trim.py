@@ -281,15 +281,10 @@ class Ngspice:
         return code
 
 
-def main():
-    env = os.environ
-    workdir = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    vrefn = float(env["SIGNOFF_VREFN"])
-    vrefp = float(env["SIGNOFF_VREFP"])
-
+def search_all(workdir, header, netlist, vdd, vrefn, vrefp):
+    """Trims every slice in one ngspice process; returns the slice results and the round count."""
     deck_path = workdir / "trim.sp"
-    deck_path.write_text(deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd, vrefn, vrefp))
+    deck_path.write_text(deck(header, netlist, vdd, vrefn, vrefp))
 
     slices = list(range(1, SLICES + 1))
     ideals = {k: ideal_threshold(k, vrefn, vrefp) for k in slices}
@@ -297,7 +292,6 @@ def main():
                                 WIDENINGS)
                 for k in slices}
 
-    started = time.time()
     spice = Ngspice(deck_path, workdir / "ngspice.log")
     try:
         check_errors(spice.run(["save " + " ".join(f"v({net})" for net in nets())]))
@@ -306,12 +300,30 @@ def main():
             return decide_round(spice.run, requests, vdd)
 
         results, rounds = ts.run_lockstep(searches, simulate, max_rounds=MAX_ROUNDS)
+    except ts.SearchError:
+        spice.close()
+        raise
+    if spice.close() != 0:
+        raise ts.SearchError("ngspice did not exit cleanly")
+    return results, rounds
+
+
+def corner_settings(env):
+    """Run folder, supply and references of the corner signoff runs the command at."""
+    return (Path(env["SIGNOFF_DIR"]), float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_VREFN"]),
+            float(env["SIGNOFF_VREFP"]))
+
+
+def main():
+    env = os.environ
+    workdir, vdd, vrefn, vrefp = corner_settings(env)
+
+    started = time.time()
+    try:
+        results, rounds = search_all(workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd,
+                                     vrefn, vrefp)
     except ts.SearchError as error:
         print(f"trim search failed: {error}", file=sys.stderr)
-        spice.close()
-        return 1
-    if spice.close() != 0:
-        print("ngspice did not exit cleanly", file=sys.stderr)
         return 1
     children = os.times()
 
