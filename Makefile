@@ -9,6 +9,7 @@ CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot f
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
 .PHONY: all quick requirements tools help netlists test sizing aperture clkgen switchres frontend-check \
+	sine-corners \
 	frontend-source slice-thresholds frontend-compare crossings sine layout clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
@@ -28,6 +29,7 @@ tools:
 help:
 	@echo "make             short typical conversion of the sine with progress, build/quick_tt.png"
 	@echo "make sine        the full 128-conversion sine at tt, as CI runs it"
+	@echo "make -j2 sine-corners  the same sine at ss_hot and ss_cold (about an hour each)"
 	@echo "make test        tests of the measurement code, trim search and encoder logic"
 	@echo "make netlists    type out the generated netlists and decks"
 	@echo "make sizing      sweep the gm/ID and delay tables"
@@ -44,6 +46,14 @@ help:
 sine: requirements tools netlists
 	signoff sim $(CONFIG) sine --corner tt --out build/sine_tt
 	$(PYTHON) benches/plot_conversion.py build/sine_tt/spec/sine/tt/record.txt build/conversion_tt.png
+
+# the same sine on transistors at both slow corners, outside CI (about an hour each)
+SLOW_CORNERS := ss_hot ss_cold
+
+sine-corners: $(SLOW_CORNERS:%=sine-corner-%)
+
+sine-corner-%: requirements tools netlists
+	signoff sim $(CONFIG) sine --corner $* --out build/sine_$*
 
 netlists: requirements
 	$(PYTHON) netlist/gen_encoder.py
