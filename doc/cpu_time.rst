@@ -350,3 +350,37 @@ at least 227 minutes, over the 120 allowed. What would cut it is a cheaper conve
 points in each 4 ns cycle, or fewer PSP devices in the converter's slices), which has not been
 tried on the extraction.
 
+
+Where the extraction's time goes
+--------------------------------
+
+The extracted slice holds more devices than its schematic, not only more capacitors. Read from
+the cells.spice that signoff wrote for the agreement bench (pf_cmp_t1, extracted by Magic):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Element of one slice
+     - Schematic
+     - Extraction
+   * - MOS instances (PSP evaluations)
+     - 33 (ng up to 8)
+     - 70 (one a finger)
+   * - cap_cmim instances
+     - 48
+     - 122, of which 74 are the array's dummies with both plates on VSS
+   * - wiring capacitors
+     - none
+     - 226, of which 91 are under 0.1 fF
+
+Magic writes every finger of a multi-finger device as a device of its own, so the slices cost
+2.1 times the PSP evaluations of their schematic, and the 31 slices of the converter go from
+about 1000 to about 2200 MOS instances beside the encoder's. We take this to be most of the 1.4
+to 1.9 times longer runs, since a capacitor costs ngspice a matrix stamp and no model evaluation,
+but no run has yet split the two causes. Each cap_cmim also brings its kit subcircuit's 55 mohm series resistor
+and one internal node, so the dummies add about 2300 nodes to the converter that carry no
+signal. Neither cost can be cut from the project's side without changing what is simulated: the
+extraction is signoff's own, and merging the fingers or dropping the dummies would simulate a
+netlist other than the drawn one. The lever that remains is fewer time points a conversion,
+which has not been tried, and the compact redraw of the slice, which will change both counts.
