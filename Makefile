@@ -9,7 +9,7 @@ CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot f
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
 .PHONY: all quick requirements tools help netlists test sizing aperture clkgen switchres frontend-check \
-	sine-corners \
+	sine-corners decision-curve \
 	frontend-source slice-thresholds frontend-compare crossings sine layout clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
@@ -35,6 +35,7 @@ help:
 	@echo "make sizing      sweep the gm/ID and delay tables"
 	@echo "make aperture    aperture delay at taps 1, 16 and 31, both slow corners"
 	@echo "make clkgen      clock spines' sampling edge, skew and power, every corner"
+	@echo "make decision-curve  comparator decision time against overdrive, both slow corners"
 	@echo "make switchres   sampling switch on-resistance over the input range"
 	@echo "make -j4 frontend-check  front end with a shared VIN at every corner (about 80 min each)"
 	@echo "make -j2 frontend-source  the same at tt with VIN through 50 and 200 ohm"
@@ -77,6 +78,18 @@ clkgen:
 	for corner in tt ss_hot ss_cold ff_hot; do \
 	    signoff sim $(SWEEPS) clkgen --corner $$corner --out build/clkgen_$$corner || exit 1; \
 	done
+
+# decision time against overdrive at both slow corners, for the datasheet
+OVERDRIVES := 3m,4.5m,6.25m,9m,12.5m,25m,50m
+
+# signoff sim exits non-zero where the small overdrives miss the decision row, which is expected
+# here; the plot fails instead on any run that gave no decision time.
+decision-curve: requirements tools
+	for corner in ss_hot ss_cold; do \
+	    signoff sim $(CONFIG) cmpdec --corner $$corner --at overdrive=$(OVERDRIVES) --out build/decision_$$corner; \
+	done
+	$(PYTHON) benches/plot_datasheet.py decision doc/datasheet_decision.png \
+	    --hot build/decision_ss_hot/spec/cmpdec/ss_hot_* --cold build/decision_ss_cold/spec/cmpdec/ss_cold_*
 
 # on-resistance of the slice's input switch over the input range, every corner
 switchres:

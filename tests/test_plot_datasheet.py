@@ -1,0 +1,56 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import plot_datasheet  # noqa: E402
+from measure.frontend import FigureError  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_residuals_are_read_in_slice_order():
+    residual = plot_datasheet.residuals_mv(CASES / "trim_log_residuals.txt")
+    assert len(residual) == 31
+    assert residual[0] == pytest.approx(-1.5)
+    assert residual[30] == pytest.approx(1.5)
+    assert np.all(np.diff(residual) > 0)
+
+
+def test_a_missing_slice_fails():
+    with pytest.raises(FigureError):
+        plot_datasheet.residuals_mv(CASES / "trim_log_slice_missing.txt")
+
+
+def decision_run(folder, name, tap1, tap31):
+    run = folder / name
+    run.mkdir()
+    (run / "run.log").write_text(f"decision_tap1_ns = {tap1}\ndecision_tap31_ns = {tap31}\n")
+    return run
+
+
+def test_decision_points_are_sorted_by_overdrive_with_each_tap_kept(tmp_path):
+    runs = [decision_run(tmp_path, "ss_hot_overdrive_25m", 0.84, 0.80),
+            decision_run(tmp_path, "ss_hot_overdrive_6.25m", 1.14, 1.11)]
+    points = plot_datasheet.decision_curve(runs)
+    assert points == [(6.25, 1.14, 1.11), (25.0, 0.84, 0.80)]
+    assert plot_datasheet.decision_curve(list(reversed(runs))) == points
+
+
+def test_a_run_without_its_decision_fails(tmp_path):
+    run = tmp_path / "ss_hot_overdrive_3m"
+    run.mkdir()
+    (run / "run.log").write_text("decision_tap1_ns = 1.5\n")
+    with pytest.raises(FigureError):
+        plot_datasheet.decision_curve([run])
+
+
+def test_a_run_named_without_its_overdrive_fails(tmp_path):
+    run = decision_run(tmp_path, "ss_hot", 1.1, 1.1)
+    with pytest.raises(FigureError):
+        plot_datasheet.decision_curve([run])
