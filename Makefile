@@ -86,7 +86,7 @@ OVERDRIVES := 3m,4.5m,6.25m,9m,12.5m,25m,50m
 # here; the plot fails instead on any run that gave no decision time.
 decision-curve: requirements tools
 	for corner in ss_hot ss_cold; do \
-	    signoff sim $(CONFIG) cmpdec --corner $$corner --at overdrive=$(OVERDRIVES) --out build/decision_$$corner; \
+	    signoff sim $(CONFIG) cmpdec --corner $$corner --at overdrive=$(OVERDRIVES) --out build/decision_$$corner || :; \
 	done
 	$(PYTHON) benches/plot_datasheet.py decision doc/datasheet_decision.png \
 	    --hot build/decision_ss_hot/spec/cmpdec/ss_hot_* --cold build/decision_ss_cold/spec/cmpdec/ss_cold_*

@@ -10,6 +10,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import matplotlib.ticker  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -96,8 +97,10 @@ def plot_decision(args):
         axis.semilogx(points[:, 0], points[:, 1], "o-", ms=3, lw=0.8, label=f"tap 1, {corner}")
         axis.semilogx(points[:, 0], points[:, 2], "s--", ms=3, lw=0.8, label=f"tap 31, {corner}")
     axis.axhline(1.2, color="0.5", lw=0.5)
+    axis.xaxis.set_minor_locator(matplotlib.ticker.NullLocator())
+    axis.set_xticks(points[:, 0], [f"{value:g}" for value in points[:, 0]])
     axis.set_xlabel("overdrive (mV)")
-    axis.set_ylabel("decision after CLK (ns)")
+    axis.set_ylabel("decision after the slices' CLK (ns)")
     axis.legend(fontsize=7)
     save(figure, args.png)
 
