@@ -9,7 +9,7 @@ CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot f
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
 .PHONY: all quick requirements tools help netlists test sizing aperture clkgen switchres frontend-check \
-	frontend-source slice-thresholds frontend-compare crossings sine layout clean
+	frontend-source slice-thresholds frontend-compare crossings sine layout tracker clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
 all: quick
@@ -39,6 +39,7 @@ help:
 	@echo "make slice-thresholds frontend-compare  the front end against the slice benches"
 	@echo "make layout      draw the comparator slices into build/layout and doc/layout_pf_cmp.png"
 	@echo "make -k -j4 crossings  each block's shortest bench at the crossings of the ranges"
+	@echo "make tracker     slope tracker's bench, reset test and OpenROAD flow (about 1 min)"
 
 # the full sine, CI's function_typical bench
 sine: tools netlists
@@ -76,6 +77,12 @@ switchres:
 
 clean:
 	rm -rf build
+
+# slope tracker: RTL bench against the model, Icarus reset test, flow with routed timing
+tracker:
+	signoff sim $(CONFIG) tracker --out build/tracker
+	signoff sim $(CONFIG) tracker_reset --out build/tracker_reset
+	signoff sim $(CONFIG) tracker_flow --out build/tracker_flow
 
 # drawn comparator slices, one for each ballast group, and a picture of the last
 layout:
