@@ -1,6 +1,4 @@
-// Self-checking testbench of pf_tracker: replays a vector file (rstn code dir, one line a cycle).
-// D and RSTN change 0.3 ns after each CLK rising edge, as from the macro's register, and DIR is
-// compared 1 ns after the edge that registered the line's code.
+// pf_tracker against the model's DIR from a vector file (rstn code dir, one line a cycle)
 `timescale 1ns/1ps
 
 module tb_pf_tracker;
@@ -51,7 +49,8 @@ module tb_pf_tracker;
                 $fatal(1);
             end
 
-            // drive the line just after an edge, check after the next
+            // D and RSTN move 0.3 ns after an edge, as from the output register, and DIR is
+            // compared 1 ns after the edge that registers the line's code.
             @(posedge clk);
             #0.3;
             rstn = vector_rstn[0];

@@ -1,5 +1,4 @@
-// Reset test of pf_tracker: DIR must be known, and rising, while RSTN is low, whatever CLK and D
-// do, and stay known after release.
+// pf_tracker's DIR around reset, with CLK and D unknown or toggling
 `timescale 1ns/1ps
 
 module tb_pf_tracker_reset;

@@ -1,9 +1,9 @@
-# pf_tracker through the stock OpenROAD flow (make -C $FLOW_HOME DESIGN_CONFIG=<this file>)
-# benches/tracker_flow.py sets TRACKER_ROOT and WORK_HOME, so every result lands in the run folder.
+# pf_tracker in the stock OpenROAD flow
 export DESIGN_NAME = pf_tracker
 export DESIGN_NICKNAME = pf_tracker
 export PLATFORM = ihp-sg13g2
 
+# benches/tracker_flow.py sets TRACKER_ROOT to the project and WORK_HOME to its run folder.
 export VERILOG_FILES = $(TRACKER_ROOT)/rtl/pf_tracker.sv
 export SDC_FILE = $(TRACKER_ROOT)/flow/pf_tracker/constraint.sdc
 

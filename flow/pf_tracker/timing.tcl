@@ -1,5 +1,4 @@
-# Routed pf_tracker at one Liberty corner, 5% derate: worst slacks and the CLK-to-DIR arrival
-# Reads RESULTS, SDC and LIBERTY from the environment.
+# Routed pf_tracker at the Liberty corner in LIBERTY, 5% derate
 
 read_liberty $::env(LIBERTY)
 read_db $::env(RESULTS)/6_final.odb
