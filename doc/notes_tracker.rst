@@ -143,7 +143,7 @@ which drives DIR at the delays below.
 Results
 -------
 
-The figures come from ``make tracker`` at commit 3958c23 (the three ``signoff sim`` runs). The
+The figures come from ``make tracker`` at commit 38bdcf4 (the three ``signoff sim`` runs). The
 bench and the reset test are RTL simulations in Icarus 13.0. The flow's figures are OpenSTA's on
 the routed layout with RCX parasitics, at the kit's Liberty corners.
 
