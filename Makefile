@@ -8,7 +8,7 @@ CROSSINGS := benches/crossings.toml
 CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot ff_wcs_hot
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
-.PHONY: all quick requirements tools help netlists test sizing aperture clkgen switchres frontend-check \
+.PHONY: all quick requirements tools help cosim netlists test sizing aperture clkgen switchres frontend-check \
 	frontend-source slice-thresholds frontend-compare crossings sine layout clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
@@ -21,7 +21,7 @@ requirements:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 tools:
-	@for tool in ngspice signoff; do \
+	@for tool in ngspice signoff iverilog; do \
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool (install it and run make again)" >&2; exit 1; }; \
 	done
 
@@ -29,7 +29,8 @@ help:
 	@echo "make             short typical conversion of the sine with progress, build/quick_tt.png"
 	@echo "make sine        the full 128-conversion sine at tt, as CI runs it"
 	@echo "make test        tests of the measurement code, trim search and encoder logic"
-	@echo "make netlists    type out the generated netlists and decks"
+	@echo "make netlists    type out the generated netlists and decks, and compile the tracker for d_cosim"
+	@echo "make cosim       compile the slope tracker for ngspice's d_cosim (build/cosim)"
 	@echo "make sizing      sweep the gm/ID and delay tables"
 	@echo "make aperture    aperture delay at taps 1, 16 and 31, both slow corners"
 	@echo "make clkgen      clock spines' sampling edge, skew and power, every corner"
@@ -45,7 +46,17 @@ sine: tools netlists
 	signoff sim $(CONFIG) sine --corner tt --out build/sine_tt
 	$(PYTHON) benches/plot_conversion.py build/sine_tt/spec/sine/tt/record.txt build/conversion_tt.png
 
-netlists:
+# the slope tracker for d_cosim, which decks load from build/cosim
+COSIM := build/cosim/pf_tracker.vvp
+TRACKER_RTL := rtl/pf_tracker.sv rtl/pf_tracker_cosim.sv
+
+cosim: $(COSIM)
+
+$(COSIM): $(TRACKER_RTL)
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s pf_tracker_cosim -o $@ $(TRACKER_RTL)
+
+netlists: cosim
 	$(PYTHON) netlist/gen_encoder.py
 	$(PYTHON) netlist/gen_levels.py
 	$(PYTHON) benches/gen_converter_benches.py
