@@ -10,7 +10,7 @@ sys.path.insert(0, os.path.join(ROOT, "netlist"))
 import gen_encoder as gen  # noqa: E402
 
 
-def load(path):
+def load(path, saved=gen.SAVED):
     """Columns of a wrdata file by vector name, lower case and without v(...) or the xenc. prefix."""
     if not os.path.exists(path):
         raise SystemExit(f"{path}: missing")
@@ -30,7 +30,7 @@ def load(path):
         if n.startswith("v(") and n.endswith(")"):
             n = n[2:-1]
         cols[n.split(".")[-1]] = data[:, k]
-    missing = [s for s in ["time"] + gen.SAVED if s not in cols]
+    missing = [s for s in ["time"] + saved if s not in cols]
     if missing:
         raise SystemExit(f"{path}: missing vectors {missing}")
     # wrdata's five digits can repeat a time stamp, but never step back

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Types out netlist/pf_encoder.spice and the encoder testbenches bubble.sp and encdelay.sp.
+"""Types out netlist/pf_encoder.spice and the encoder testbenches bubble.sp, encdelay.sp and
+tracker_cosim.sp.
 
 The stimulus schedules live here too, so the post scripts read back the same cases.
 """
@@ -8,6 +9,7 @@ import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from enc_logic import trailing_zeros, bubble_cases, thermometer, bubble, encode  # noqa: E402
+from enc_logic import slope_rule  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 PERIOD = 4e-9
@@ -130,6 +132,37 @@ def encdelay_schedule():
     return cycles, checks
 
 
+# Closed loop with the slope tracker: (top, single bubble below it) for each conversion. The
+# tracker's DIR for conversion c follows the codes of conversions c-2 and c-3, so the bubbles sit
+# on either side of the turn, after repeated codes (DIR held) and just after the turn, where DIR
+# still says rising.
+TRACKER_CODES = [
+    (0, False), (0, False), (3, False), (6, False), (9, False), (12, True), (14, False), (16, False),
+    (16, False), (19, False), (22, True), (25, False), (28, True), (31, False), (29, False),
+    (27, True), (24, True), (20, False), (17, True), (12, False), (12, False), (9, False), (6, True),
+    (2, False),
+]
+
+# RSTN rises a quarter period after the second conversion starts, away from every CLK edge
+RESET_CYCLES = 1.25
+
+
+def tracker_schedule():
+    """Conversions of the closed-loop tracker bench and one check for each."""
+    cycles, checks = [], []
+    for top, bubbled in TRACKER_CODES:
+        T = bubble(top) if bubbled else thermometer(top)
+        cycles.append(cycle(T, None))
+        name = f"top{top}_bubble" if bubbled else f"code{top}"
+        checks.append({"cycle": len(cycles) - 1, "top": top, "bubble": bubbled, "name": name})
+    return cycles, checks
+
+
+def expected_code(check, D):
+    """A single bubble under top K reads K on a rising DIR and K-2 on a falling one."""
+    return slope_rule(check["top"], D) if check["bubble"] else check["top"]
+
+
 # comparator-like outputs: both rise together from CLK, hang near mid-rail, then split
 RISE_START = 0.10e-9
 RISE_END = 0.25e-9
@@ -186,22 +219,35 @@ def dir_points(cycles):
 SAVED = ["eval", "pre"] + [f"d{t}" for t in range(5)] + [f"b{t}" for t in range(5)] \
     + [f"t{k}" for k in range(1, 32)] + [f"z{i}" for i in range(1, 32)]
 
+TRACKER_SAVED = ["ck", "rstn", "dir", "diri", "eval"] + [f"d{t}" for t in range(5)]
+
 
 def probe(name):
-    if name[0] == "d":
+    if name[0] == "d" and name != "diri" or name in ("ck", "rstn"):
         return f"v({name})"
     return f"v(xenc.{name})"
 
 
-def bench(title, cycles, datafile):
+def reset_points():
+    release = (WARMUP + RESET_CYCLES) * PERIOD
+    return [(0.0, 0.0), (release, 0.0), (release + 0.05e-9, 1.0)]
+
+
+def bench(title, cycles, datafile, saved=SAVED, tracker=False):
     stop = (WARMUP + len(cycles) + 1) * PERIOD
-    L = [title, header("testbench"), "",
-         ".include ../netlist/pf_encoder.spice", "",
+    includes = [".include ../netlist/pf_encoder.spice"]
+    if tracker:
+        includes.append(".include ../netlist/pf_tracker.spice")
+        flag = ["* slope tracker on the register's clock and code, reset for the first conversions",
+                f"vrstn rstn 0 {pwl(reset_points())}",
+                "Xtracker ck rstn d0 d1 d2 d3 d4 dirin vdd 0 pf_tracker"]
+    else:
+        flag = [f"vdir dirin 0 {pwl(dir_points(cycles))}"]
+    L = [title, header("testbench"), ""] + includes + ["",
          "vdd vdd 0 {vdd}", "",
          "* clock and flag through kit buffers",
          f"vclk clkin 0 pulse(0 {{vdd}} {WARMUP * PERIOD * 1e9:g}n 40p 40p 1.96n 4n)",
-         "Xckbuf ck clkin vdd 0 sg13g2_buf_4",
-         f"vdir dirin 0 {pwl(dir_points(cycles))}",
+         "Xckbuf ck clkin vdd 0 sg13g2_buf_4"] + flag + [
          "Xdirbuf dir dirin vdd 0 sg13g2_buf_1", "",
          "* comparator-like output pairs, 2 kohm source"]
     for k in range(1, 32):
@@ -216,10 +262,10 @@ def bench(title, cycles, datafile):
     for t in range(5):
         L.append(f"Xload{t} dl{t} d{t} vdd 0 sg13g2_buf_1")
     L += ["", f".tran 200p {stop * 1e9:g}n uic", ".control",
-          "save " + " ".join(probe(s) for s in SAVED), "run",
+          "save " + " ".join(probe(s) for s in saved), "run",
           "set wr_singlescale", "set wr_vecnames", "option numdgt=5",
-          f"wrdata {datafile} " + " ".join(probe(s) for s in SAVED),
-          "echo \"sim_done = 1\"", ".endc", ".end"]
+          f"wrdata {datafile} " + " ".join(probe(s) for s in saved),
+          "echo \"sim_done = 1\""] + (["quit"] if tracker else []) + [".endc", ".end"]
     return "\n".join(L) + "\n"
 
 
@@ -232,6 +278,10 @@ def main():
     cycles, _ = encdelay_schedule()
     with open(os.path.join(ROOT, "benches", "encdelay.sp"), "w") as f:
         f.write(bench("encoder delay and late decisions", cycles, "encdelay.dat"))
+    cycles, _ = tracker_schedule()
+    with open(os.path.join(ROOT, "benches", "tracker_cosim.sp"), "w") as f:
+        f.write(bench("encoder with the slope tracker in the loop", cycles, "tracker_cosim.dat",
+                      TRACKER_SAVED, tracker=True))
 
 
 if __name__ == "__main__":
