@@ -9,20 +9,20 @@ RECORDED = "v(sig) v(xbed.clk) v(d0) v(d1) v(d2) v(d3) v(d4)"
 SINE = """.param fin={{51/128/period}}
 .param amplitude={{0.2*pow(10, -0.5/20)}}
 vsig sig 0 sin({{(vrefp+vrefn)/2}} {{amplitude}} {{fin}})
-
-* DIR high while the sine rises
-vdir dirin 0 pulse({{vdd}} 0 {{0.25/fin}} 50p 50p {{0.5/fin-50p}} {{1/fin}})
 """
 
 RAMP = """vsig sig 0 pwl(0 0.6375 1n 0.6375 {{1n+{cycles}*period}} 1.0625)
-
-* rising input
-vdir dirin 0 {{vdd}}
 """
+
+# The tracker's XSPICE devices would make ngspice cut trtol from 7 to 1 for the whole converter.
+# We keep 7, so the analog part is integrated as it was before the tracker went in.
+KEEP_TRTOL = "set xtrtol=7"
+
 
 def record(steps="run"):
     return f"""
 .control
+{KEEP_TRTOL}
 save {RECORDED}
 {steps}
 linearize {RECORDED}
@@ -43,6 +43,9 @@ POWER = """
 .meas tran upper avg i(vupper) from={1n+2*period} to={1n+34*period}
 .meas tran lower avg i(vlower) from={1n+2*period} to={1n+34*period}
 .meas tran power_mw param='-(vdd*supply + vrefp*upper + vrefn*lower)*1e3'
+.control
+""" + KEEP_TRTOL + """
+.endc
 """
 
 # A short run prints one line a cycle from a breakpoint at each clock edge. A breakpoint holds
@@ -78,6 +81,7 @@ def deck(title, period_ns, cycles, stimulus, analysis):
 .include $ROOT/benches/pf_testbed.spice
 .include $ROOT/netlist/pf_frontend.spice
 .include $ROOT/netlist/pf_encoder.spice
+.include $ROOT/netlist/pf_tracker.spice
 .include $ROOT/netlist/pemroflash.spice
 
 .param period={period_ns}n
@@ -91,7 +95,10 @@ vupper refp 0 {{vrefp}}
 vlower refn 0 {{vrefn}}
 vclock clkin 0 pulse(0 {{vdd}} 1n 50p 50p {{period/2-50p}} {{period}})
 {stimulus.format(cycles=cycles)}
-xbed sig clkin dirin refp refn d0 d1 d2 d3 d4 vdd vddb 0 pf_testbed
+* slope tracker held in reset over the first two clock edges
+vreset rstin 0 pwl(0 0 {{1n+2.25*period}} 0 {{1n+2.25*period+50p}} {{vdd}})
+
+xbed sig clkin rstin refp refn d0 d1 d2 d3 d4 vdd vddb 0 pf_testbed
 
 * KLU and reltol 1e-3 halve the run time against Sparse at 1e-4, with power within 0.5%, and
 * trapezoidal integration takes about a third less again than gear.

@@ -1,20 +1,20 @@
 * pf_testbed: whole-converter harness with the bench's source impedances, drivers and loads
-.subckt pf_testbed SIG CLKIN DIRIN REFP REFN D0 D1 D2 D3 D4 VDD VDDB VSS
+.subckt pf_testbed SIG CLKIN RSTIN REFP REFN D0 D1 D2 D3 D4 VDD VDDB VSS
 
 * sources
 rvin SIG VIN 100
 rrefp REFP VREFP 10
 rrefn REFN VREFN 10
 
-* clock and slope flag drivers, on the bench supply
+* clock and reset drivers, on the bench supply
 xclock CLK CLKIN VDDB VSS sg13g2_buf_4
-xdir DIR DIRIN VDDB VSS sg13g2_buf_1
+xreset RSTN RSTIN VDDB VSS sg13g2_buf_1
 
-* mid-scale trim 1000 and reset released
+* mid-scale trim 1000
 xhigh HIGH VDDB VSS sg13g2_tiehi
 xlow LOW VDDB VSS sg13g2_tielo
 
-xdut VDD VSS VIN VREFP VREFN CLK DIR HIGH
+xdut VDD VSS VIN VREFP VREFN CLK RSTN
 + LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
 + LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
 + LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH LOW LOW LOW HIGH
