@@ -85,6 +85,33 @@ def clean_checks(codes):
             for c, code in enumerate(codes)]
 
 
+# schedule
+
+def ideal_loop():
+    """DIR and code of each conversion with ideal logic: edge c samples the code of c-2, and
+    RSTN is low over the first two edges."""
+    flags, codes = [], []
+    previous, primed, flag = 0, False, 1
+    for check in schedule_checks():
+        c = check["cycle"]
+        if c >= 2:
+            if primed and codes[c - 2] != previous:
+                flag = int(codes[c - 2] > previous)
+            previous, primed = codes[c - 2], True
+        flags.append(flag)
+        codes.append(gen.expected_code(check, flag))
+    return flags, codes
+
+
+def test_schedule_has_bubbles_under_both_flags_within_24_conversions():
+    checks = schedule_checks()
+    flags, codes = ideal_loop()
+    assert len(checks) == 24
+    under = [flags[c["cycle"]] for c in checks if c["bubble"]]
+    assert under.count(1) == 4 and under.count(0) == 3
+    assert codes[:14] == sorted(codes[:14]) and codes[13:] == sorted(codes[13:], reverse=True)
+
+
 # tracker rule
 
 def test_rule_holds_on_equal_codes_and_starts_rising():
