@@ -37,8 +37,7 @@ VREFN ┴────────────┴──── ... ───┴ VR
 | VIN | input | 0.65 to 1.05 V, from a 100 ohm source |
 | VREFP, VREFN | input | ladder references, 1.05 V and 0.65 V |
 | CLK | input | 250 MHz, 50% duty |
-| DIR | input | slope direction, 1 for a rising input |
-| RSTN | input | slope tracker reset, active low (the tracker is not in the netlist yet, so the pin is unconnected) |
+| RSTN | input | slope tracker reset, active low; DIR (slope direction, 1 for a rising input) comes from the tracker inside |
 | TRIM[4k-1:4k-4] | input | static trim code of comparator k, offset binary, mid-scale 1000 |
 | D[4:0] | output | code, registered on CLK rising, one cycle after the sample |
 
@@ -69,7 +68,8 @@ with their reasons. Run times are in doc/cpu_time.rst.
 | encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
 | ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, extracted | not met |
 | sndr, model_agreement | 28 dB, 0.15 LSB | | | | | no model yet | not built |
-| tracker rows | | | | | | no tracker yet | not built |
+| tracker_loop (own) | 0 | 0 | 0 | | | tracker_cosim, schematic (no slice in it), tracker in d_cosim | met where run |
+| tracker rows | | | | | | tracker's own benches and flow | not built |
 
 The bubble and encdelay benches hold the encoder and the evaluation timing alone, so they have no
 slice to extract. The trim bench's run folder holds the netlist it simulates (cells.spice), whose
@@ -94,8 +94,9 @@ schematic).
 
 ## Commands
 
-`make` installs the Python packages in requirements.txt, checks that ngspice and signoff are on
-the PATH, regenerates the netlists and runs 20 conversions of the embedded sine (tt, 1.2 V, 27 C)
+`make` installs the Python packages in requirements.txt, checks that ngspice, signoff and Icarus
+Verilog (iverilog) are on the PATH, regenerates the netlists, compiles the slope tracker for
+ngspice's d_cosim into build/cosim (`make cosim`, doc/notes_tracker_cosim.rst) and runs 20 conversions of the embedded sine (tt, 1.2 V, 27 C)
 on transistors, printing a line a clock cycle. It then prints the codes against the sampled input
 and writes build/quick_tt.png, in about 6 minutes. `make sine` runs the full 128-conversion sine
 as CI does, and `make help` lists every target.
