@@ -161,8 +161,9 @@ Second review
      - A d_cosim bench at every corner with the tracker driving DIR at its routed delay, the
        real pf_evaltime and bubbles after rising and falling codes, checked against the slope
        rule.
-     - Not built yet: the tracker is not written.
-     - Open, on the pending list.
+     - tracker_cosim (doc/notes_tracker_cosim.rst), row tracker_loop: 24 conversions with the
+       tracker's RTL in d_cosim at 0.3 ns from CLK to DIR, 0 failures at every corner.
+     - Met on the schematic, with a stand-in delay until the routed one is known.
    * - R4
      - The bubble bench timed EVAL itself, so a slow XOR at ss_cold could let the ROM evaluate
        before Y settles and read 31 for 17.

@@ -109,8 +109,9 @@ its tests, with the tt record and a copy with DIR swapped in tests/cases/.
 Results
 -------
 
-Every figure is from ``signoff sim signoff/pemroflash.toml tracker_cosim`` on this branch, on the
-schematic (the bench holds no comparator slice), with tracker_delay at 0.3 ns.
+Every figure is from ``signoff sim signoff/pemroflash.toml tracker_cosim --corner CORNER``, one
+run a corner, on the schematic (the bench holds no comparator slice), with tracker_delay at
+0.3 ns. The least margin from DIR to EVAL is at ff_hot, where EVAL comes earliest.
 
 .. list-table::
    :header-rows: 1
@@ -131,8 +132,18 @@ schematic (the bench holds no comparator slice), with tracker_delay at 0.3 ns.
      - 24
      - 0.620
      - 2.6 min
+   * - ss_cold
+     - 0
+     - 24
+     - 0.632
+     - 2.4 min
+   * - ff_hot
+     - 0
+     - 24
+     - 0.390
+     - 2.6 min
 
-All seven bubbles read by the slope rule at both corners (12, 22, 28 and 27 under a rising DIR,
+All seven bubbles read by the slope rule at every corner (12, 22, 28 and 27 under a rising DIR,
 24 read as 22, 17 as 15 and 6 as 4 under a falling one).
 
 The short ramp of the converter (``signoff sim benches/crossings.toml ramp16 --corner tt``, with

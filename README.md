@@ -68,7 +68,7 @@ with their reasons. Run times are in doc/cpu_time.rst.
 | encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
 | ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, extracted | not met |
 | sndr, model_agreement | 28 dB, 0.15 LSB | | | | | no model yet | not built |
-| tracker_loop (own) | 0 | 0 | 0 | | | tracker_cosim, schematic (no slice in it), tracker in d_cosim | met where run |
+| tracker_loop (own) | 0 | 0 | 0 | 0 | 0 | tracker_cosim, schematic (no slice in it), tracker in d_cosim | met |
 | tracker rows | | | | | | tracker's own benches and flow | not built |
 
 The bubble and encdelay benches hold the encoder and the evaluation timing alone, so they have no
