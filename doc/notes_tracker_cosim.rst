@@ -143,7 +143,9 @@ run a corner, on the schematic (the bench holds no comparator slice), with track
      - 0.390
      - 2.6 min
 
-All seven bubbles read by the slope rule at every corner (12, 22, 28 and 27 under a rising DIR,
+With tracker_delay at 0.1 ns (``--at tracker_delay=0.1e-9``) at ff_hot the bench still gave
+0 failures, with 0.589 ns from DIR to EVAL, so a fast tracker does not disturb the capture of
+the previous code. All seven bubbles read by the slope rule at every corner (12, 22, 28 and 27 under a rising DIR,
 24 read as 22, 17 as 15 and 6 as 4 under a falling one).
 
 The short ramp of the converter (``signoff sim benches/crossings.toml ramp16 --corner tt``, with
@@ -153,4 +155,7 @@ comparator slices no layout, so this run is on the slices' schematics. The ramp 
 shows the tracker in the converter without a change of DIR. A one-off copy of that deck with a
 triangle input (up over nine periods, down over nine, tt, schematic, not kept as a bench) saved
 the tracker's nodes: at each of its 19 CLK edges the tracker's DIR matched the rule run on the
-codes read, and it fell once, after code 31 was followed by 29.
+codes read, and it fell once, after code 31 was followed by 29. The quick look
+(``signoff sim benches/sweeps.toml quick --corner tt``, 20 conversions of the sine, schematic)
+ran through the tracker with its progress breakpoints in 242 s: 13 codes present, worst error
+1 LSB, sampling delay 0.24 ns.
