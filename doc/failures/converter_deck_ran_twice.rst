@@ -16,3 +16,8 @@ Fix
 
 Every deck whose ``.control`` block calls ``run`` ends that block with ``quit``
 (benches/gen_converter_benches.py writes it into the converter decks).
+
+The bubble and encdelay decks, which netlist/gen_encoder.py types out, kept the fault until the
+slope tracker's closed-loop bench was written from the same generator: their ``.control`` blocks
+ended without ``quit``, so each of their CI runs simulated its transient twice. The generator now
+ends every encoder deck with ``quit``.
