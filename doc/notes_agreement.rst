@@ -16,8 +16,8 @@ transistors' 31 trimmed thresholds.
 
 Where the two differ, the step is not equal from code to code. A slice whose untrimmed threshold
 lies several codes from its tap is trimmed by the model to a threshold that assumes the kept
-step all the way, while the transistors' array steps by 3.4 to 4.8 mV at tt depending on the bit
-(doc/notes_cmp.rst), so the model may keep the neighbouring code.
+step all the way, while the drawn array's step changes from code to code (3.4 to 4.8 mV at tt at
+tap 1, cells/pf_cmp_t1.spice), so the model may keep the neighbouring code.
 
 Results
 -------
