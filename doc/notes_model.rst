@@ -1,0 +1,143 @@
+Behavioural model
+=================
+
+The model (model/) converts a sine the way the converter does, one sample at a time, and gives
+the SNDR of the specification's sndr row. It is built from parameters that the model bench
+simulates at the corner, so a figure of the model is only as good as the blocks it was taken
+from. We use it at ss_hot and ss_cold, where the row is judged.
+
+The model
+---------
+
+For each sample n at instant t(n) and each slice k (thresholds T(k) at the kept trim codes):
+
+1. Aperture. Slice k samples VIN at t(n) + d(k), where d(k) is the slice's aperture delay on a
+   rising or a falling input (the sign of the slope at t(n)) less the mean over the 31 slices.
+2. Tracking memory. The hold node keeps a fraction m of what it held before,
+   h(k, n) = x + m(x) (h(k, n-1) - x), where x is the level sampled and m(x) is interpolated
+   between the three levels at which it was simulated.
+3. Comparator. The slice compares h(k, n) with T(k) + s(k) L(k, n-1), where L is the latch's
+   last decision and s(k) the threshold's shift when the latch holds 1, plus a Gaussian noise of
+   the estimated sigma (seed 1).
+4. Metastability. The decision time is t = a(k) - tau(k) ln(v / 1 V) for an overdrive of
+   magnitude v. A slice whose time is longer than half the clock period has not decided when
+   CLK falls and keeps its last decision, as the pf_srlatch does.
+5. Encoder. The 31 decisions go through netlist/enc_logic.py (the correction cells, the a.b-bar
+   gates and the ROM) with DIR from the slope tracker's reference, model/slope.py. The code
+   encoded in cycle n uses the DIR that the tracker registered from codes n-2 and n-3, because
+   D changes just after CLK and the tracker compares it on the next edge.
+
+Thresholds are the ladder's taps (32 units of 1597/32 ohm between two 10 ohm feeds) plus each
+slice's offset at code 1000. The trim adds the four bits' steps to that, each bit's step taken
+on its own from code 1000 (bit 3 from 0000 to 1000). The trim search of benches/trim_search.py
+runs on these thresholds at tt, with the trim bench's windows and resolutions and its
+nearest-code choice, and the codes found are kept at the corner, as a part with static trim
+must. ``model.thresholds.trim`` does this for any set of untrimmed thresholds and code offsets,
+and ``model.thresholds.dnl_inl`` gives DNL (codes 1 to 30) and INL (the 31 thresholds) in LSB
+against the ideal thresholds VREFN + k x 12.5 mV.
+
+SNDR, SFDR and ENOB come from a coherent record of 4096 samples with 1637 cycles (0.3997 fs)
+at -0.5 dBFS, without a window. The codes are taken as they are, and every bin other than DC
+and the tone counts as noise and distortion. An ideal 5-bit quantiser gives 30.9 dB on this
+record (6.02 x 5 + 1.76 - 0.5 = 31.4 dB for a full-precision sine).
+
+The model bench
+---------------
+
+benches/model_bench.py is a command bench (``model`` in signoff/pemroflash.toml). It writes its
+own decks, each including $SIGNOFF_HEADER (or a tt copy of it) and $SIGNOFF_NETLIST, so the
+slices are simulated extracted. Only the slices at taps 1, 16 and 31 are simulated (cells
+pf_cmp_t1, pf_cmp_t7 and pf_cmp_t25), each on its own tap of the loaded ladder, with the clock
+bed of the trim bench (netlist/pf_slicebed.spice), its pf_srlatch and its share of the
+converter's VIN source (3.1 kohm and a 31st of the VIN wire). Every parameter of the other
+taps is interpolated linearly in the tap number, so the ballast group of taps 17 to 24
+(pf_cmp_t17) is not simulated. All devices are nominal.
+
+The trim codes are searched at tt inside the slow-corner run. The bench writes header_tt.spice
+into its run folder, a copy of the corner's header with every library section set to its
+typical one (mos_tt, res_typ, cap_typ, hbt_typ, dio_tt), .temp 27 and vdd 1.2 V. It stops if
+any of these lines is missing.
+
+==========================  =====================================================================
+Block run                   What it gives
+==========================  =====================================================================
+thresholds_tt               thresholds at codes 1000, 0000, 1001, 1010 and 1100 at tt, bisected
+                            in lockstep for the three slices (1000 to 0.25 mV, the others to
+                            0.125 mV), latches starting at 0
+thresholds                  the same at the corner, and every round's decision time
+latch_high                  the threshold at code 1000 with the latches starting at 1, so the
+                            shift with the previous decision
+aperture                    the level at which each slice flips on ramps of +118 and -118 mV/ns
+                            (as benches/aperture.sp), so each one's sampling instant after its CLK
+memory                      the hold node on VIN's side when SMP falls, after a full-scale step
+                            (taps 1 and 16 falling from VREFP, tap 31 rising from VREFN), against
+                            its settled value, and the first stage's integration time
+noise_pair, noise_ladder    .noise of the first stage's input pair with its foot on and both
+                            drains at VDD, and of the ladder at tap 16
+==========================  =====================================================================
+
+The decision time is fitted over every round at code 1000 with an overdrive of 0.2 to 40 mV.
+The overdrive under which a slice is still open when CLK falls (20 to 60 uV) is an
+extrapolation of that fit.
+
+The noise is an estimate. ngspice has no periodic noise analysis, and devices are silent in a
+transient, so the first stage's noise is the input-referred white noise of its pair from
+.noise at the start of the evaluation, over a bandwidth of 1/(2 T), T being the time the
+first-stage node takes to fall to half the supply. The hold capacitors add kT/C each, with C
+the MIM and the extracted wiring on the node (the pair's gate is left out). The ladder deck
+checks that the kit's rppd makes noise: tap 16 must give between half and twice the noise of
+its 400 ohm, or the bench fails. Both noise decks run on Sparse, because KLU breaks .noise.
+
+Results
+-------
+
+Runs ``signoff sim signoff/pemroflash.toml model --corner ss_hot --out build/model_ss_hot`` and
+the same at ss_cold, on the extracted slices at taps 1, 16 and 31 (signoff labels the figure "on
+the schematic" because the ladder and the clock bed have no layout).
+
+======================================  ==================  ==================
+Figure (model bench)                    ss_hot              ss_cold
+======================================  ==================  ==================
+SNDR (row sndr, at least 28 dB)         25.5 dB             22.9 dB
+SFDR                                    27.1 dB             23.9 dB
+ENOB                                    3.94                3.52
+SNDR, trimmed thresholds alone          31.3 dB             31.4 dB
+SNDR, thresholds and aperture           27.7 dB             25.6 dB
+SNDR, thresholds and tracking memory    28.4 dB             26.4 dB
+DNL, INL (31 thresholds)                0.016, 0.31 LSB     0.021, 0.42 LSB
+worst trimmed threshold                 3.85 mV             5.23 mV
+offset at code 1000, taps 1/16/31       3.4/2.1/1.1 mV      3.1/0.6/-1.1 mV
+offset at tt, taps 1/16/31              4.4/3.4/2.9 mV      4.4/3.4/2.9 mV
+trim step (bit 3 / 8), taps 1/16/31     4.5/4.6/4.4 mV      3.3/3.8/3.8 mV
+trim code kept, taps 1/16/31            0111                0111
+aperture spread (rise or fall)          199 ps              272 ps
+tracking memory, taps 1/16/31           6.2/4.0/0.9%        8.2/3.6/1.1%
+previous-decision shift, 1/16/31        -0.4/-1.3/-1.9 mV   0.1/0.2/0.2 mV
+decision time tau, taps 1/16/31         167/167/168 ps      207/195/193 ps
+noise sigma (estimate)                  0.48 mV             0.38 mV
+ngspice CPU                             148 s               156 s
+======================================  ==================  ==================
+
+The row is not met at either corner (signoff/pending). The front end's aperture spread and its
+tracking memory each cost 2.8 to 5.8 dB, and the two together leave 25.5 and 22.9 dB. The shift with
+the previous decision, the noise and metastability each cost less than 0.1 dB. The trimmed
+thresholds reach 31.3 dB at the slow corners, although codes kept from tt leave slice 31 up to
+5.2 mV from its ideal at ss_cold.
+
+The tracking memory here comes from each slice on its own share of the source. The settle bench,
+which runs the whole front end on one VIN, leaves 8.1 and 10.2% of the step at tap 1 (31.4 and
+39.7 mV) against the model's 6.2 and 8.2%, so the model is optimistic there.
+
+Not modelled: the tap side's kick residue (the bench prints the hold node on the tap's side,
+0.1 to 1.1 mV after the step, but the model leaves it out), the taps' own recovery after each
+sample, the latch state's effect on the trim search at tt (all latches start at 0 there),
+mismatch, clock jitter and the encoder's and the tracker's timing (DIR is always in time).
+
+Comparing with the transistors
+------------------------------
+
+``python3 -m model.converter RUN/params.json`` runs the model from a bench run's parameters on
+the transistor sine bench's record (-0.5 dBFS at 51/128 fs, 128 conversions, benches/sine.sp) and
+prints its SNDR, SFDR and the worst code error against the ideal code of the level sampled.
+``make model`` runs the bench at both slow corners and then this. From the runs above it gives
+25.5 dB and a code error of 2 at ss_hot, and 23.2 dB and 3 at ss_cold.
