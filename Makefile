@@ -9,7 +9,7 @@ CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot f
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
 .PHONY: all quick requirements tools help netlists test sizing aperture clkgen switchres frontend-check \
-	frontend-source slice-thresholds frontend-compare crossings sine layout clean
+	frontend-source slice-thresholds frontend-compare crossings sine layout model clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
 all: quick
@@ -38,6 +38,7 @@ help:
 	@echo "make -j2 frontend-source  the same at tt with VIN through 50 and 200 ohm"
 	@echo "make slice-thresholds frontend-compare  the front end against the slice benches"
 	@echo "make layout      draw the comparator slices into build/layout and doc/layout_pf_cmp.png"
+	@echo "make model       model bench and SNDR at ss_hot and ss_cold, then the model on the sine bench's record"
 	@echo "make -k -j4 crossings  each block's shortest bench at the crossings of the ranges"
 
 # the full sine, CI's function_typical bench
@@ -60,6 +61,16 @@ sizing:
 aperture:
 	for corner in ss_hot ss_cold; do \
 	    signoff sim $(SWEEPS) aperture --corner $$corner --out build/aperture_$$corner || exit 1; \
+	done
+
+# model bench at both slow corners; each run folder keeps its params.json, on which the model
+# then converts the transistor sine bench's 128-point record
+MODEL_CORNERS := ss_hot ss_cold
+
+model: tools layout
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model_$$corner || exit 1; \
+	    $(PYTHON) -m model.converter build/model_$$corner/spec/model/$$corner/params.json || exit 1; \
 	done
 
 # clock spines: sampling edge against the feet, skew and power, at every corner
