@@ -68,8 +68,14 @@ with their reasons. Run times are in doc/cpu_time.rst.
 | frontend_settled (own) | 1.25 mV | 9.35 mV | 31.4 mV | 39.7 mV | 1.53 mV | settle, extracted | not met |
 | encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
 | ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, extracted | not met |
-| sndr, model_agreement | 28 dB, 0.15 LSB | | | | | no model yet | not built |
+| sndr | 28 dB | | 25.5 dB | 22.9 dB | | model, from extracted slices | not met |
+| model_agreement | 0.15 LSB | | | | | no agreement bench yet | not built |
 | tracker rows | | | | | | no tracker yet | not built |
+
+The sndr figures are the model's, from the model bench run on its own at each slow corner
+(`make model`), not from the CI run. Its block simulations hold the extracted slices at taps
+1, 16 and 31 with the ladder and the clock bed. The aperture spread and the tracking memory of
+the front end are what keep it under 28 dB (doc/notes_model.rst).
 
 The bubble and encdelay benches hold the encoder and the evaluation timing alone, so they have no
 slice to extract. The trim bench's run folder holds the netlist it simulates (cells.spice), whose
@@ -118,7 +124,9 @@ through 50 and 200 ohm, `make slice-thresholds` the slice benches' untrimmed thr
 devices, and `make frontend-compare` compares them (doc/notes_frontend.rst).
 `make layout` draws the four comparator slices into build/layout and their picture into
 doc/layout_pf_cmp.png, and signoff/pemroflash_slice.toml signs off the drawn slices on their own
-(doc/notes_layout.rst). `make -k -j2 crossings` runs the blocks' shortest benches at the
+(doc/notes_layout.rst). `make model` runs the model bench at ss_hot and ss_cold, then the model
+on the transistor sine bench's record from each run's parameters (doc/notes_model.rst).
+`make -k -j2 crossings` runs the blocks' shortest benches at the
 crossings of the ranges (doc/crossings.rst).
 
 ## Layout of the repository
@@ -130,6 +138,7 @@ crossings of the ranges (doc/crossings.rst).
 | layout/ | the comparator slice's layout script and its picture script |
 | benches/ | ngspice decks, the trim search command and the post scripts |
 | measure/ | code error of a converter record, front end thresholds against the slice benches |
+| model/ | behavioural model of the converter: thresholds and trim, sampling, comparators, encoder |
 | sizing/ | gm/ID and delay tables and the script that sweeps them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, cases and planted faults |
