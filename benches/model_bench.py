@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench: block simulations of three slices at the corner and at tt, then the model's SNDR."""
+"""Model bench: block simulations of four slices at the corner and at tt, then the model's SNDR."""
 
 import json
 import math
@@ -27,9 +27,9 @@ from model import thresholds as th  # noqa: E402
 MV = 1e-3
 BOLTZMANN = 1.380649e-23
 
-# Only the slices at taps 1, 16 and 31 are simulated (ballast groups t1, t7 and t25); the
-# model interpolates every slice parameter linearly in the tap number between them.
-TAPS = (1, 16, 31)
+# Only the slices at taps 1, 16, 24 and 31 are simulated, one of each ballast group (t1, t7, t17
+# and t25); the model interpolates every slice parameter linearly in the tap number between them.
+TAPS = (1, 16, 24, 31)
 ABSENT = gen_levels.SLICES - len(TAPS)
 
 CODES = (th.MID_CODE, 0, th.MID_CODE | 1, th.MID_CODE | 2, th.MID_CODE | 4)
@@ -66,7 +66,7 @@ WIRE_FF = gen_levels.VIN_WIRE_FF / gen_levels.SLICES
 
 # tracking memory: each slice's input settles at its level, goes to the far end of the range
 # for two conversions and comes back at the CLK source's fall before the fourth
-MEMORY_EXCURSION = {1: "vrefp", 16: "vrefp", 31: "vrefn"}
+MEMORY_EXCURSION = {1: "vrefp", 16: "vrefp", 24: "vrefn", 31: "vrefn"}
 
 # the tt copy of the header: every corner section of the kit's libraries and the conditions
 TYPICAL_SECTIONS = {"cornerMOSlv.lib": "mos_tt", "cornerMOShv.lib": "mos_tt",
@@ -128,10 +128,10 @@ def trim_sources(tap, vdd):
 
 
 def slice_deck(header, netlist, vdd, vrefn, vrefp, latch_high):
-    """Three slices on the loaded ladder with the clock bed, each latch starting in a given state."""
+    """The slices on the loaded ladder with the clock bed, each latch starting in a given state."""
     taps = " ".join(f"tap{k}" for k in range(1, gen_levels.SLICES + 1))
     lines = [
-        "pemroflash model bench, slices at taps 1, 16 and 31",
+        "pemroflash model bench, slices at taps " + ", ".join(str(k) for k in TAPS),
         f".include {header}",
         f".include {netlist}",
         f".include {trim.SLICE_BED}",
@@ -231,7 +231,7 @@ def crossing_commands(name, vector, level):
 
 
 class SliceBench:
-    """One interactive ngspice process on the three-slice deck."""
+    """One interactive ngspice process on the slices' deck."""
 
     def __init__(self, folder, name, header, netlist, vdd, vrefn, vrefp, latch_high=False):
         self.vdd = vdd
@@ -556,10 +556,19 @@ def capacitor_density(header_text):
 
 # the bench
 
+def children_cpu():
+    children = os.times()
+    return children.children_user + children.children_system
+
+
 def timed(label, times, function, *args):
-    started = time.time()
+    """Runs one part, keeping its wall time and its ngspice processes' CPU time.
+
+    Every part closes its ngspice processes before it returns, so their CPU time is counted.
+    """
+    started, cpu = time.time(), children_cpu()
     result = function(*args)
-    times[label] = time.time() - started
+    times[label] = (time.time() - started, children_cpu() - cpu)
     return result
 
 
@@ -642,8 +651,8 @@ def main():
         memory = memory_figures(read_table(folder / "memory.txt", 3 + 3 * len(TAPS)), vdd, vrefn, vrefp)
 
         pair_text, ladder_text = noise_decks(header, env["netlist"], vdd, vrefn, vrefp)
-        pair_log = timed("noise", times, run_batch, folder, "noise_pair", pair_text)
-        ladder_log = run_batch(folder, "noise_ladder", ladder_text)
+        pair_log = timed("noise_pair", times, run_batch, folder, "noise_pair", pair_text)
+        ladder_log = timed("noise_ladder", times, run_batch, folder, "noise_ladder", ladder_text)
     except (BenchError, ts.SearchError, th.ParameterError, OSError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -706,7 +715,7 @@ def main():
         alone = {name: mc.spectrum(part.sine(points, cycles)[0], cycles)["sndr_db"]
                  for name, part in mc.effects(converter).items()}
         dnl, inl = th.dnl_inl(converter.thresholds, vrefn, vrefp)
-        times["model"] = time.time() - model_started
+        times["model"] = (time.time() - model_started, 0.0)
     except (th.ParameterError, ValueError, ts.SearchError) as error:
         print(f"model bench: {error}", file=sys.stderr)
         return 1
@@ -740,7 +749,10 @@ def main():
     rise = [aperture["rise"][k] for k in TAPS]
     fall = [aperture["fall"][k] for k in TAPS]
     figures["aperture_spread_ps"] = max(max(rise) - min(rise), max(fall) - min(fall)) * 1e12
-    figures["trim_error_mv"] = float(np.max(np.abs(converter.thresholds - th.ideal_thresholds(vrefn, vrefp)))) / MV
+    ideals = th.ideal_thresholds(vrefn, vrefp)
+    trimmed_tt = th.at_codes(*mc.threshold_tables(params, "tt"), codes)
+    figures["trim_error_tt_mv"] = float(np.max(np.abs(trimmed_tt - ideals))) / MV
+    figures["trim_error_mv"] = float(np.max(np.abs(converter.thresholds - ideals))) / MV
     figures["hold_ff"] = hold * 1e15
     figures["integration_ps"] = integration * 1e12
     figures["noise_ktc_mv"] = ktc / MV
@@ -749,10 +761,11 @@ def main():
     figures["pair_noise_nv_rthz"] = pair_density * 1e9
     figures["ladder_noise_ratio"] = ladder_ratio
     figures["search_rounds"] = tt_bench.rounds + bench.rounds + rounds
-    children = os.times()
-    figures["ngspice_cpu_s"] = children.children_user + children.children_system
-    for label, seconds in times.items():
-        figures[f"wall_{label}_s"] = seconds
+    figures["ngspice_cpu_s"] = children_cpu()
+    for label, (wall, cpu) in times.items():
+        figures[f"wall_{label}_s"] = wall
+        if label != "model":
+            figures[f"cpu_{label}_s"] = cpu
     figures["wall_s"] = time.time() - started
 
     for name, value in figures.items():

@@ -179,25 +179,34 @@ def load(path):
         raise ParameterError(f"{path}: not JSON ({error})") from None
 
 
+def simulated_taps(params):
+    taps = need(params, "taps", "parameters")
+    if not isinstance(taps, list) or len(taps) < 2 or any(not isinstance(t, int) for t in taps):
+        raise ParameterError("taps must list at least two tap numbers")
+    return taps
+
+
+def threshold_tables(params, condition):
+    """Untrimmed thresholds and code offsets of the 31 slices at tt or at the corner."""
+    vrefn = number(need(params, "vrefn", "parameters"), "vrefn")
+    vrefp = number(need(params, "vrefp", "parameters"), "vrefp")
+    taps = simulated_taps(params)
+    ladder = th.ladder_taps(vrefn, vrefp)
+    mids, steps = code_tables(need(need(params, "thresholds", "parameters"), condition,
+                                   "thresholds"), taps, f"thresholds at {condition}")
+    untrimmed = ladder + th.interpolate(taps, mids - ladder[np.array(taps) - 1])
+    return untrimmed, th.code_offsets(th.interpolate(taps, steps))
+
+
 def build(params):
     """Converter at the simulated corner, trimmed with the codes searched at tt."""
     vrefn = number(need(params, "vrefn", "parameters"), "vrefn")
     vrefp = number(need(params, "vrefp", "parameters"), "vrefp")
-    taps = need(params, "taps", "parameters")
-    if not isinstance(taps, list) or len(taps) < 2 or any(not isinstance(t, int) for t in taps):
-        raise ParameterError("taps must list at least two tap numbers")
-    ladder = th.ladder_taps(vrefn, vrefp)
-    simulated = np.array(taps) - 1
+    taps = simulated_taps(params)
 
     # trim codes searched at tt, kept at the corner
-    tables = {}
-    for condition in ("tt", "corner"):
-        mids, steps = code_tables(need(need(params, "thresholds", "parameters"), condition,
-                                       "thresholds"), taps, f"thresholds at {condition}")
-        untrimmed = ladder + th.interpolate(taps, mids - ladder[simulated])
-        tables[condition] = (untrimmed, th.code_offsets(th.interpolate(taps, steps)))
-    _, codes = th.trim(*tables["tt"], vrefn=vrefn, vrefp=vrefp)
-    thresholds = th.at_codes(*tables["corner"], codes)
+    _, codes = th.trim(*threshold_tables(params, "tt"), vrefn=vrefn, vrefp=vrefp)
+    thresholds = th.at_codes(*threshold_tables(params, "corner"), codes)
 
     shift = th.interpolate(taps, per_tap(need(params, "previous_decision_shift", "parameters"),
                                          taps, "previous_decision_shift"))
