@@ -294,3 +294,37 @@ def test_typical_header_replaces_sections_temperature_and_supply():
 def test_typical_header_fails_when_a_line_is_missing(line):
     with pytest.raises(mb.BenchError):
         mb.typical_header(HEADER.replace(line + "\n", ""))
+
+
+def test_code_error_takes_the_larger_error_either_way():
+    converter = ideal_converter()
+    codes, levels = converter.sine(*mc.SHORT_RECORD)
+    for first, second in ((1, -2), (-2, 1)):
+        changed = codes.copy()
+        changed[5] += first
+        changed[9] += second
+        assert mc.code_error(changed, levels, VREFN, VREFP) == 2
+
+
+def memory_table(fractions, integration):
+    """Hold nodes that keep known fractions of the step, SMP falling at 1.5 and 13.5 ns."""
+    time_axis = np.linspace(0, 14.2e-9, 1421)
+    smp = np.where((time_axis < 1.5e-9) | ((time_axis > 11e-9) & (time_axis < 13.5e-9)), 1.08, 0.0)
+    clock = np.where(time_axis > 1.9e-9, 1.08, 0.0)
+    columns = [time_axis, smp, clock]
+    for k, fraction in zip(mb.TAPS, fractions):
+        low = mb.ideal(k, VREFN, VREFP)
+        high = {"vrefp": VREFP, "vrefn": VREFN}[mb.MEMORY_EXCURSION[k]]
+        hold = np.where(time_axis > 12e-9, low + fraction * (high - low), low)
+        dip = np.where(time_axis > 1.9e-9 + integration, 0.0, 1.08)
+        columns += [hold, np.full_like(time_axis, low), dip]
+    return np.stack(columns, axis=1)
+
+
+def test_memory_fraction_and_integration_time_from_a_known_table():
+    fractions = [0.08, 0.04, 0.02, 0.01]
+    figures = mb.memory_figures(memory_table(fractions, 0.35e-9), 1.08, VREFN, VREFP)
+    for k, fraction in zip(mb.TAPS, fractions):
+        assert figures[k]["fraction"] == pytest.approx(fraction)
+        assert figures[k]["integration"] == pytest.approx(0.35e-9, abs=20e-12)
+        assert figures[k]["tap_side_mv"] == pytest.approx(0)
