@@ -65,13 +65,17 @@ aperture:
 
 # model bench at both slow corners; each run folder keeps its params.json, on which the model
 # then converts the transistor sine bench's 128-point record
+# signoff sim exits non-zero when the sndr row is missed, so the other corner and the record
+# still run and the status is returned at the end.
 MODEL_CORNERS := ss_hot ss_cold
 
 model: tools layout
+	status=0; \
 	for corner in $(MODEL_CORNERS); do \
-	    signoff sim $(CONFIG) model --corner $$corner --out build/model_$$corner || exit 1; \
-	    $(PYTHON) -m model.converter build/model_$$corner/spec/model/$$corner/params.json || exit 1; \
-	done
+	    signoff sim $(CONFIG) model --corner $$corner --out build/model_$$corner || status=1; \
+	    $(PYTHON) -m model.converter build/model_$$corner/spec/model/$$corner/params.json || status=1; \
+	done; \
+	exit $$status
 
 # clock spines: sampling edge against the feet, skew and power, at every corner
 clkgen:

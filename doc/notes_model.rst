@@ -15,7 +15,7 @@ For each sample n at instant t(n) and each slice k (thresholds T(k) at the kept 
    rising or a falling input (the sign of the slope at t(n)) less the mean over the 31 slices.
 2. Tracking memory. The hold node keeps a fraction m of what it held before,
    h(k, n) = x + m(x) (h(k, n-1) - x), where x is the level sampled and m(x) is interpolated
-   between the three levels at which it was simulated.
+   between the four levels at which it was simulated.
 3. Comparator. The slice compares h(k, n) with T(k) + s(k) L(k, n-1), where L is the latch's
    last decision and s(k) the threshold's shift when the latch holds 1, plus a Gaussian noise of
    the estimated sigma (seed 1).
@@ -46,12 +46,12 @@ The model bench
 
 benches/model_bench.py is a command bench (``model`` in signoff/pemroflash.toml). It writes its
 own decks, each including $SIGNOFF_HEADER (or a tt copy of it) and $SIGNOFF_NETLIST, so the
-slices are simulated extracted. Only the slices at taps 1, 16 and 31 are simulated (cells
-pf_cmp_t1, pf_cmp_t7 and pf_cmp_t25), each on its own tap of the loaded ladder, with the clock
-bed of the trim bench (netlist/pf_slicebed.spice), its pf_srlatch and its share of the
-converter's VIN source (3.1 kohm and a 31st of the VIN wire). Every parameter of the other
-taps is interpolated linearly in the tap number, so the ballast group of taps 17 to 24
-(pf_cmp_t17) is not simulated. All devices are nominal.
+slices are simulated extracted. Only the slices at taps 1, 16, 24 and 31 are simulated, one of
+each ballast group (pf_cmp_t1, pf_cmp_t7, pf_cmp_t17 and pf_cmp_t25), each on its own tap of
+the loaded ladder, with the clock bed of the trim bench (netlist/pf_slicebed.spice), its
+pf_srlatch and its share of the converter's VIN source (3.1 kohm and a 31st of the VIN wire).
+Every parameter of the other taps is interpolated linearly in the tap number, also across the
+edges of the ballast groups. All devices are nominal.
 
 The trim codes are searched at tt inside the slow-corner run. The bench writes header_tt.spice
 into its run folder, a copy of the corner's header with every library section set to its
@@ -62,7 +62,7 @@ any of these lines is missing.
 Block run                   What it gives
 ==========================  =====================================================================
 thresholds_tt               thresholds at codes 1000, 0000, 1001, 1010 and 1100 at tt, bisected
-                            in lockstep for the three slices (1000 to 0.25 mV, the others to
+                            in lockstep for the four slices (1000 to 0.25 mV, the others to
                             0.125 mV), latches starting at 0
 thresholds                  the same at the corner, and every round's decision time
 latch_high                  the threshold at code 1000 with the latches starting at 1, so the
@@ -70,7 +70,7 @@ latch_high                  the threshold at code 1000 with the latches starting
 aperture                    the level at which each slice flips on ramps of +118 and -118 mV/ns
                             (as benches/aperture.sp), so each one's sampling instant after its CLK
 memory                      the hold node on VIN's side when SMP falls, after a full-scale step
-                            (taps 1 and 16 falling from VREFP, tap 31 rising from VREFN), against
+                            (taps 1 and 16 falling from VREFP, 24 and 31 rising from VREFN), against
                             its settled value, and the first stage's integration time
 noise_pair, noise_ladder    .noise of the first stage's input pair with its foot on and both
                             drains at VDD, and of the ladder at tap 16
@@ -92,41 +92,43 @@ Results
 -------
 
 Runs ``signoff sim signoff/pemroflash.toml model --corner ss_hot --out build/model_ss_hot`` and
-the same at ss_cold, on the extracted slices at taps 1, 16 and 31 (signoff labels the figure "on
-the schematic" because the ladder and the clock bed have no layout).
+the same at ss_cold (``make model``, each beside two to four other simulations), on the extracted slices at taps 1, 16, 24 and 31 (signoff
+labels the figure "on the schematic" because the ladder and the clock bed have no layout).
 
-======================================  ==================  ==================
-Figure (model bench)                    ss_hot              ss_cold
-======================================  ==================  ==================
-SNDR (row sndr, at least 28 dB)         25.5 dB             22.9 dB
-SFDR                                    27.1 dB             23.9 dB
-ENOB                                    3.94                3.52
-SNDR, trimmed thresholds alone          31.3 dB             31.4 dB
-SNDR, thresholds and aperture           27.7 dB             25.6 dB
-SNDR, thresholds and tracking memory    28.4 dB             26.4 dB
-DNL, INL (31 thresholds)                0.016, 0.31 LSB     0.021, 0.42 LSB
-worst trimmed threshold                 3.85 mV             5.23 mV
-offset at code 1000, taps 1/16/31       3.4/2.1/1.1 mV      3.1/0.6/-1.1 mV
-offset at tt, taps 1/16/31              4.4/3.4/2.9 mV      4.4/3.4/2.9 mV
-trim step (bit 3 / 8), taps 1/16/31     4.5/4.6/4.4 mV      3.3/3.8/3.8 mV
-trim code kept, taps 1/16/31            0111                0111
-aperture spread (rise or fall)          199 ps              272 ps
-tracking memory, taps 1/16/31           6.2/4.0/0.9%        8.2/3.6/1.1%
-previous-decision shift, 1/16/31        -0.4/-1.3/-1.9 mV   0.1/0.2/0.2 mV
-decision time tau, taps 1/16/31         167/167/168 ps      207/195/193 ps
-noise sigma (estimate)                  0.48 mV             0.38 mV
-ngspice CPU                             148 s               156 s
-======================================  ==================  ==================
+========================================  ======================  ======================
+Figure (model bench)                      ss_hot                  ss_cold
+========================================  ======================  ======================
+SNDR (row sndr, at least 28 dB)           25.3 dB                 22.8 dB
+SFDR                                      26.8 dB                 23.8 dB
+ENOB                                      3.91                    3.50
+SNDR, trimmed thresholds alone            31.3 dB                 31.5 dB
+SNDR, thresholds and aperture             27.5 dB                 25.5 dB
+SNDR, thresholds and tracking memory      28.5 dB                 26.4 dB
+DNL, INL (31 thresholds)                  0.016, 0.30 LSB         0.022, 0.42 LSB
+worst trimmed threshold                   3.73 mV                 5.21 mV
+worst trimmed threshold at tt             2.60 mV                 2.60 mV
+offset at code 1000, taps 1/16/24/31      3.4/2.1/1.6/1.1 mV      3.1/0.6/-0.4/-1.1 mV
+offset at tt, taps 1/16/24/31             4.4/3.4/2.9/2.9 mV      4.4/3.4/2.9/2.9 mV
+trim step (bit 3 / 8), taps 1/16/24/31    4.5/4.5/4.5/4.4 mV      3.3/3.8/3.8/3.8 mV
+trim code kept, every tap                 0111                    0111
+aperture spread (rise or fall)            199 ps                  272 ps
+tracking memory, taps 1/16/24/31          6.2/4.0/1.2/0.9%        8.3/3.6/1.6/1.2%
+previous-decision shift, 1/16/24/31       -0.4/-1.3/-1.7/-1.9 mV  0.1/0.2/0.2/0.3 mV
+decision time tau, taps 1/16/24/31        167/169/167/171 ps      207/196/199/191 ps
+noise sigma (estimate)                    0.48 mV                 0.38 mV
+ngspice CPU                               204 s                   214 s
+========================================  ======================  ======================
 
 The row is not met at either corner (signoff/pending). The front end's aperture spread and its
-tracking memory each cost 2.8 to 5.8 dB, and the two together leave 25.5 and 22.9 dB. The shift with
-the previous decision, the noise and metastability each cost less than 0.1 dB. The trimmed
-thresholds reach 31.3 dB at the slow corners, although codes kept from tt leave slice 31 up to
-5.2 mV from its ideal at ss_cold.
+tracking memory each cost 2.8 to 6.0 dB, and the two together leave 25.3 and 22.8 dB. The shift
+with the previous decision, the noise and metastability each cost 0.1 dB or less. The trimmed
+thresholds reach 31.3 and 31.5 dB at the slow corners, although codes kept from tt leave slice
+31 up to 5.2 mV from its ideal at ss_cold. At tt the search leaves every slice within 2.6 mV,
+because the step from 0111 to 1000 is the bits' sum and comes out up to 5.5 mV.
 
 The tracking memory here comes from each slice on its own share of the source. The settle bench,
 which runs the whole front end on one VIN, leaves 8.1 and 10.2% of the step at tap 1 (31.4 and
-39.7 mV) against the model's 6.2 and 8.2%, so the model is optimistic there.
+39.7 mV) against the model's 6.2 and 8.3%, so the model is optimistic there.
 
 Not modelled: the tap side's kick residue (the bench prints the hold node on the tap's side,
 0.1 to 1.1 mV after the step, but the model leaves it out), the taps' own recovery after each
@@ -140,4 +142,4 @@ Comparing with the transistors
 the transistor sine bench's record (-0.5 dBFS at 51/128 fs, 128 conversions, benches/sine.sp) and
 prints its SNDR, SFDR and the worst code error against the ideal code of the level sampled.
 ``make model`` runs the bench at both slow corners and then this. From the runs above it gives
-25.5 dB and a code error of 2 at ss_hot, and 23.2 dB and 3 at ss_cold.
+25.3 dB and a code error of 2 at ss_hot, and 23.0 dB and 3 at ss_cold.

@@ -68,13 +68,13 @@ with their reasons. Run times are in doc/cpu_time.rst.
 | frontend_settled (own) | 1.25 mV | 9.35 mV | 31.4 mV | 39.7 mV | 1.53 mV | settle, extracted | not met |
 | encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
 | ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, extracted | not met |
-| sndr | 28 dB | | 25.5 dB | 22.9 dB | | model, from extracted slices | not met |
+| sndr | 28 dB | | 25.3 dB | 22.8 dB | | model, from extracted slices | not met |
 | model_agreement | 0.15 LSB | | | | | no agreement bench yet | not built |
 | tracker rows | | | | | | no tracker yet | not built |
 
 The sndr figures are the model's, from the model bench run on its own at each slow corner
 (`make model`), not from the CI run. Its block simulations hold the extracted slices at taps
-1, 16 and 31 with the ladder and the clock bed. The aperture spread and the tracking memory of
+1, 16, 24 and 31 with the ladder and the clock bed. The aperture spread and the tracking memory of
 the front end are what keep it under 28 dB (doc/notes_model.rst).
 
 The bubble and encdelay benches hold the encoder and the evaluation timing alone, so they have no
