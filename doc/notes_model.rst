@@ -92,8 +92,9 @@ Results
 -------
 
 Runs ``signoff sim signoff/pemroflash.toml model --corner ss_hot --out build/model_ss_hot`` and
-the same at ss_cold (``make model``, each beside two to four other simulations), on the extracted slices at taps 1, 16, 24 and 31 (signoff
-labels the figure "on the schematic" because the ladder and the clock bed have no layout).
+the same at ss_cold (``make model``, with other simulations running beside them), on the
+extracted slices at taps 1, 16, 24 and 31. signoff labels the figure "on the schematic" because
+the ladder and the clock bed have no layout.
 
 ========================================  ======================  ======================
 Figure (model bench)                      ss_hot                  ss_cold
