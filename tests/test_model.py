@@ -328,3 +328,21 @@ def test_memory_fraction_and_integration_time_from_a_known_table():
         assert figures[k]["fraction"] == pytest.approx(fraction)
         assert figures[k]["integration"] == pytest.approx(0.35e-9, abs=20e-12)
         assert figures[k]["tap_side_mv"] == pytest.approx(0)
+
+
+def test_bubble_is_read_with_dir_from_the_two_codes_before_the_last():
+    # tap 20 set 20 mV high holds a single bubble under tap 21 at 0.91875 V; DIR 1 reads 21,
+    # DIR 0 the slope rule's 19
+    thresholds = th.ideal_thresholds(VREFN, VREFP)
+    thresholds[19] += 20 * MV
+    converter = ideal_converter(thresholds=thresholds)
+    level = VREFN + 21.5 * LSB
+
+    def run(levels):
+        values = iter(levels)
+        return list(converter.convert(lambda t: np.full(th.SLICES, next(values)), lambda t: 0.0,
+                                      np.arange(len(levels)) * 4e-9))
+
+    # code 2 sees DIR still at its reset value, code 3 the fall from 28 to 24
+    assert run([1.005, 0.955, level, level, level]) == [28, 24, 21, 19, 19]
+    assert run([0.705, 0.805, level, level, level]) == [4, 12, 21, 21, 21]
