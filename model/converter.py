@@ -51,7 +51,7 @@ class Converter:
         latch = np.zeros(th.SLICES)
         held = None
         codes = []
-        last_change = 0
+        start = None
         for n, instant in enumerate(times):
             # aperture, each tap at its own instant for the slope's sign
             delays = self.delay_rise if slope(instant) >= 0 else self.delay_fall
@@ -70,13 +70,16 @@ class Converter:
             decided = np.abs(overdrive) >= self.undecided_below
             latch = np.where(decided, overdrive > 0, latch).astype(float)
 
-            # encoder, with DIR registered from the two codes before the last
+            # Encoder. D changes just after CLK and the tracker compares it on the next edge, so
+            # the code of cycle n sees DIR from codes n-2 and n-3. The tracker is given the codes
+            # from the one before the last change it has seen, which sets DIR as the whole
+            # record would.
             direction = 1
             if n >= 2:
-                direction = track(codes[max(0, last_change - 1):n - 1])[-1]
+                if n >= 3 and codes[n - 2] != codes[n - 3]:
+                    start = n - 3
+                direction = track(codes[n - 2 if start is None else start:n - 1])[-1]
             code = enc_logic.encode([0] + [int(t) for t in latch], direction)
-            if codes and code != codes[-1]:
-                last_change = n
             codes.append(code)
         return np.array(codes)
 
