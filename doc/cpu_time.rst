@@ -68,6 +68,11 @@ Block benches
      - each corner
      - 5 to 6.5 min
      - 60 conversions with the real pf_evaltime
+   * - model
+     - ss_hot, ss_cold
+     - 205, 215 s
+     - 93 search rounds on four slices at tt and at the corner, the hold-node run and two
+       .noise runs, 204 and 214 s of ngspice CPU (``make model``, beside other runs)
    * - trim, one mismatch sample
      - tt
      - 261 to 371 s
