@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 HERE = Path(__file__).resolve().parent
 sys.path.insert(0, str(HERE))
 sys.path.insert(0, str(HERE.parent))
@@ -13,6 +15,7 @@ sys.path.insert(0, str(HERE.parent))
 import trim  # noqa: E402
 import trim_search as ts  # noqa: E402
 from model import agreement  # noqa: E402
+from model.thresholds import ParameterError  # noqa: E402
 
 MV = 1e-3
 
@@ -21,21 +24,21 @@ def compare(results, vrefn, vrefp):
     """Figures of the model's prediction against the transistors' trim."""
     if len(results) != trim.SLICES:
         raise ts.SearchError(f"{len(results)} slice results, not {trim.SLICES}")
-    lsb = (vrefp - vrefn) / (trim.SLICES + 1)
     slices = sorted(results)
-    ideals = {k: results[k].ideal for k in slices}
-    lines = {k: agreement.trim_line(results[k].before, results[k].step) for k in slices}
-    predicted = agreement.predict(ideals, lines, trim.SPAN, trim.NEAR_SPAN, trim.RESOLUTION,
-                                  trim.BEFORE_RESOLUTION, trim.WIDENINGS)
+    predicted, codes = agreement.predict([results[k].before for k in slices],
+                                         [results[k].step for k in slices],
+                                         [results[k].ideal for k in slices], vrefn, vrefp)
+    measured = np.array([results[k].after for k in slices])
 
-    measured_dnl = agreement.max_dnl([results[k].after for k in slices], lsb)
-    model_dnl = agreement.max_dnl([predicted[k].after for k in slices], lsb)
-    worst_slice, worst = ts.worst({k: predicted[k].after - results[k].after for k in slices})
+    measured_dnl = agreement.max_dnl(measured, vrefn, vrefp)
+    model_dnl = agreement.max_dnl(predicted, vrefn, vrefp)
+    differences = dict(zip(slices, predicted - measured))
+    worst_slice, worst = ts.worst(differences)
     return {
         "dnl_max_transistor_lsb": measured_dnl,
         "dnl_max_model_lsb": model_dnl,
         "dnl_diff_lsb": abs(model_dnl - measured_dnl),
-        "codes_equal": sum(predicted[k].code == results[k].code for k in slices),
+        "codes_equal": int(sum(code == results[k].code for k, code in zip(slices, codes))),
         "threshold_diff_worst_mv": abs(worst) / MV,
         "threshold_diff_worst_slice": worst_slice,
     }
@@ -50,7 +53,7 @@ def main():
         results, rounds = trim.search_all(workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
                                           vdd, vrefn, vrefp)
         values = compare(results, vrefn, vrefp)
-    except (ts.SearchError, ValueError) as error:
+    except (ts.SearchError, ParameterError) as error:
         print(f"agreement failed: {error}", file=sys.stderr)
         return 1
     children = os.times()

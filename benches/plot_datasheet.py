@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.conversion import DROPPED, evaluate, read_codes, read_record  # noqa: E402
 from measure.frontend import FigureError, number, read_figures  # noqa: E402
-from model.agreement import dnl  # noqa: E402
+from model.thresholds import ParameterError, dnl_inl  # noqa: E402
 
 SLICES = 31
 LSB = 0.0125
@@ -76,8 +76,7 @@ def plot_transfer(args):
 def plot_thresholds(args):
     residual = residuals_mv(args.log)
     thresholds = VREFN + LSB * np.arange(1, SLICES + 1) + residual * 1e-3
-    widths = dnl(thresholds, LSB)
-    integral = residual / (LSB * 1e3)
+    widths, integral = dnl_inl(thresholds, VREFN, VREFN + (SLICES + 1) * LSB)
     figure, axis = plt.subplots(figsize=SIZE, dpi=100)
     axis.bar(np.arange(1, SLICES), widths, width=0.4, label="DNL, codes 1 to 30")
     axis.plot(np.arange(1, SLICES + 1), integral, "o-", ms=3, lw=0.8, color="C3",
@@ -123,7 +122,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         {"transfer": plot_transfer, "thresholds": plot_thresholds, "decision": plot_decision}[args.curve](args)
-    except (FigureError, ValueError) as error:
+    except (FigureError, ParameterError, ValueError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1
     return 0
