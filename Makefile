@@ -9,7 +9,7 @@ CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot f
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
 .PHONY: all quick requirements tools help cosim netlists test sizing aperture clkgen switchres frontend-check \
-	sine-corners decision-curve tracker \
+	sine-corners sine-compare decision-curve tracker \
 	frontend-source slice-thresholds frontend-compare crossings sine layout model clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
@@ -30,6 +30,7 @@ help:
 	@echo "make             short typical conversion of the sine with progress, build/quick_tt.png"
 	@echo "make sine        the full 128-conversion sine at tt, as CI runs it"
 	@echo "make -j2 sine-corners  the same sine at ss_hot and ss_cold (about an hour each)"
+	@echo "make sine-compare  that sine against the model (after make model)"
 	@echo "make test        tests of the measurement code, trim search and encoder logic"
 	@echo "make netlists    type out the generated netlists and decks, and compile the tracker for d_cosim"
 	@echo "make cosim       compile the slope tracker for ngspice's d_cosim (build/cosim)"
@@ -58,6 +59,16 @@ sine-corners: $(SLOW_CORNERS:%=sine-corner-%)
 
 sine-corner-%: requirements tools netlists
 	signoff sim $(CONFIG) sine --corner $* --out build/sine_$*
+
+# the transistor sine of make sine-corners against the model of make model, same record and corner
+sine-compare: requirements
+	status=0; \
+	for corner in $(SLOW_CORNERS); do \
+	    echo "$$corner"; \
+	    $(PYTHON) -m model.compare build/model_$$corner/spec/model/$$corner/params.json \
+	        build/sine_$$corner/spec/sine/$$corner/record.txt --vdd 1.08 || status=1; \
+	done; \
+	exit $$status
 
 # the slope tracker for d_cosim, which decks load from build/cosim
 COSIM := build/cosim/pf_tracker.vvp

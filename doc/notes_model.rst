@@ -144,3 +144,26 @@ the transistor sine bench's record (-0.5 dBFS at 51/128 fs, 128 conversions, ben
 prints its SNDR, SFDR and the worst code error against the ideal code of the level sampled.
 ``make model`` runs the bench at both slow corners and then this. From the runs above it gives
 25.3 dB and a code error of 2 at ss_hot, and 23.0 dB and 3 at ss_cold.
+
+The transistor sine at the same corners comes from ``make -j2 sine-corners`` (the sine bench,
+128 conversions on the extracted slices with the ladder, clock generator, latches and encoder as
+schematics, DIR still driven from the bench before the slope tracker went into the converter),
+and ``make sine-compare`` puts it beside the model. The transistors' SNDR is taken from the last
+128 of the 129 codes kept, with the same FFT as the model's, and their worst code error at the
+sampling instant fitted by benches/convert.py:
+
+==========================  ===========  ===========
+Same 128-point record       ss_hot       ss_cold
+==========================  ===========  ===========
+SNDR, model                 25.25 dB     23.02 dB
+SNDR, transistors           24.33 dB     23.86 dB
+worst code error, model     2 LSB        3 LSB
+worst code error, trans.    3 LSB        5 LSB
+codes present, trans.       28           28
+==========================  ===========  ===========
+
+The model is within 1 dB of the transistors at both corners, 0.9 dB high at ss_hot and 0.8 dB
+low at ss_cold, and reads a worst code error one or two codes smaller. On a 128-point record a
+single code two off moves the SNDR by about 0.5 dB, so the two agree as far as this record can
+tell. Both miss the function row's 1 LSB at the slow corners for this fast sine, from the same
+front-end causes as the sndr row.

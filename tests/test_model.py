@@ -346,3 +346,49 @@ def test_bubble_is_read_with_dir_from_the_two_codes_before_the_last():
     # code 2 sees DIR still at its reset value, code 3 the fall from 28 to 24
     assert run([1.005, 0.955, level, level, level]) == [28, 24, 21, 19, 19]
     assert run([0.705, 0.805, level, level, level]) == [4, 12, 21, 21, 21]
+
+
+# model against the transistor sine's record
+
+def sine_record(wrong=None):
+    """An ideal quantiser on the sine bench's stimulus, sampled 0.3 ns after each edge."""
+    from measure.conversion import ideal_codes
+    period, vrefn = 4e-9, 0.65
+    amplitude = 0.2 * 10 ** (-0.5 / 20)
+
+    def signal(t):
+        return 0.85 + amplitude * np.sin(2 * np.pi * 51 / 128 / period * t)
+
+    edges = 1e-9 + period * np.arange(131)
+    codes = np.zeros(131, dtype=int)
+    codes[1:] = ideal_codes(signal(edges + 0.3e-9), vrefn)[:-1]
+    if wrong is not None:
+        codes[wrong] = min(31, codes[wrong] + 3)
+    time = np.linspace(0, edges[-1] + period, 200 * 131)
+    return time, signal(time), edges, codes
+
+
+def test_transistor_record_of_an_ideal_quantiser_has_its_sqnr():
+    from model import compare
+    time, vin, edges, codes = sine_record()
+    figures = compare.transistor_figures(time, vin, edges, codes, 0.65)
+    direct = mc.spectrum(codes[-128:], 51)["sndr_db"]
+    assert figures["code_error"] == 0
+    assert figures["sndr_db"] == pytest.approx(direct)
+    assert 29 < figures["sndr_db"] < 33
+
+
+def test_one_code_three_off_shows_in_both_figures():
+    from model import compare
+    clean = compare.transistor_figures(*sine_record(), 0.65)
+    figures = compare.transistor_figures(*sine_record(wrong=60), 0.65)
+    assert figures["code_error"] == 3
+    assert figures["sndr_db"] < clean["sndr_db"] - 0.5
+
+
+def test_a_short_record_fails():
+    from measure.conversion import RecordError
+    from model import compare
+    time, vin, edges, codes = sine_record()
+    with pytest.raises(RecordError):
+        compare.transistor_figures(time, vin, edges[:100], codes[:100], 0.65)
