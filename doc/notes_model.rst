@@ -163,7 +163,6 @@ codes present, trans.       28           28
 ==========================  ===========  ===========
 
 The model is within 1 dB of the transistors at both corners, 0.9 dB high at ss_hot and 0.8 dB
-low at ss_cold, and reads a worst code error one or two codes smaller. On a 128-point record a
-single code two off moves the SNDR by about 0.5 dB, so the two agree as far as this record can
-tell. Both miss the function row's 1 LSB at the slow corners for this fast sine, from the same
+low at ss_cold, and reads a worst code error one or two codes smaller, so it is somewhat
+optimistic about the worst single sample. Both miss the function row's 1 LSB at the slow corners for this fast sine, from the same
 front-end causes as the sndr row.
