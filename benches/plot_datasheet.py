@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.conversion import DROPPED, evaluate, read_codes, read_record  # noqa: E402
 from measure.frontend import FigureError, number, read_figures  # noqa: E402
+from model import converter as mc  # noqa: E402
 from model.thresholds import ParameterError, dnl_inl  # noqa: E402
 
 SLICES = 31
@@ -47,6 +48,21 @@ def decision_curve(run_folders):
     if not points:
         raise FigureError("no decision runs")
     return sorted(points)
+
+
+# odd tone bins of a 4096-point record, from 0.01 to 0.49 of the sample rate
+SWEEP_POINTS = 4096
+SWEEP_CYCLES = (41, 205, 411, 819, 1229, 1637, 1843, 2007)
+
+
+def sndr_sweep(params):
+    """(input frequency in MHz, SNDR in dB) of the model at one corner's parameters."""
+    converter, _ = mc.build(mc.load(params))
+    points = []
+    for cycles in SWEEP_CYCLES:
+        codes, _ = converter.sine(SWEEP_POINTS, cycles)
+        points.append((cycles / SWEEP_POINTS / mc.PERIOD / 1e6, mc.spectrum(codes, cycles)["sndr_db"]))
+    return points
 
 
 def save(figure, png):
@@ -104,6 +120,20 @@ def plot_decision(args):
     save(figure, args.png)
 
 
+def plot_sndr(args):
+    figure, axis = plt.subplots(figsize=SIZE, dpi=100)
+    for corner, params in (("ss_hot", args.hot), ("ss_cold", args.cold)):
+        points = np.array(sndr_sweep(params))
+        axis.plot(points[:, 0], points[:, 1], "o-", ms=3, lw=0.8, label=corner)
+        for frequency, sndr in points:
+            print(f"{corner} {frequency:.1f} MHz: {sndr:.2f} dB")
+    axis.axhline(28, color="0.5", lw=0.5)
+    axis.set_xlabel("input frequency (MHz), 250 MS/s")
+    axis.set_ylabel("SNDR at -0.5 dBFS (dB)")
+    axis.legend(fontsize=7)
+    save(figure, args.png)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     commands = parser.add_subparsers(dest="curve", required=True)
@@ -119,9 +149,14 @@ def main(argv=None):
     decision.add_argument("png")
     decision.add_argument("--hot", nargs="+", required=True)
     decision.add_argument("--cold", nargs="+", required=True)
+    sndr = commands.add_parser("sndr")
+    sndr.add_argument("png")
+    sndr.add_argument("--hot", required=True, help="params.json of the model bench at ss_hot")
+    sndr.add_argument("--cold", required=True, help="params.json of the model bench at ss_cold")
     args = parser.parse_args(argv)
     try:
-        {"transfer": plot_transfer, "thresholds": plot_thresholds, "decision": plot_decision}[args.curve](args)
+        {"transfer": plot_transfer, "thresholds": plot_thresholds, "decision": plot_decision,
+         "sndr": plot_sndr}[args.curve](args)
     except (FigureError, ParameterError, ValueError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1

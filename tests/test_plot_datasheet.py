@@ -54,3 +54,18 @@ def test_a_run_named_without_its_overdrive_fails(tmp_path):
     run = decision_run(tmp_path, "ss_hot", 1.1, 1.1)
     with pytest.raises(FigureError):
         plot_datasheet.decision_curve([run])
+
+
+def test_sndr_sweep_falls_with_frequency_and_stays_under_the_ideal_quantiser():
+    points = plot_datasheet.sndr_sweep(CASES / "model_params_good.json")
+    frequencies = [frequency for frequency, _ in points]
+    assert frequencies[0] == pytest.approx(2.5, abs=0.1)
+    assert frequencies[-1] == pytest.approx(122.5, abs=0.1)
+    assert all(sndr < 32 for _, sndr in points)
+    assert points[0][1] > points[-1][1]
+
+
+def test_sndr_sweep_of_a_garbled_parameter_file_fails():
+    from model.thresholds import ParameterError
+    with pytest.raises(ParameterError):
+        plot_datasheet.sndr_sweep(CASES / "model_params_garbled.json")
