@@ -9,7 +9,7 @@ CROSSING_CORNERS := ss_high_cold ff_low_hot tt_low_cold tt_high_hot ss_bcs_hot f
 CROSSING_BENCHES := cmpdec trimrange bubble encdelay ramp16
 
 .PHONY: all quick requirements tools help cosim netlists test sizing aperture clkgen switchres frontend-check \
-	sine-corners sine-compare decision-curve tracker \
+	sine-corners sine-compare decision-curve power-blocks tracker \
 	frontend-source slice-thresholds frontend-compare crossings sine layout model clean
 
 # short typical conversion of the embedded sine (tt), codes against input and build/quick_tt.png
@@ -37,6 +37,7 @@ help:
 	@echo "make sizing      sweep the gm/ID and delay tables"
 	@echo "make aperture    aperture delay at taps 1, 16 and 31, both slow corners"
 	@echo "make clkgen      clock spines' sampling edge, skew and power, every corner"
+	@echo "make power-blocks  power of the front end, encoder side and ladder at tt"
 	@echo "make decision-curve  comparator decision time against overdrive, both slow corners"
 	@echo "make switchres   sampling switch on-resistance over the input range"
 	@echo "make -j4 frontend-check  front end with a shared VIN at every corner (about 80 min each)"
@@ -128,6 +129,12 @@ decision-curve: requirements tools
 	done
 	$(PYTHON) benches/plot_datasheet.py decision doc/datasheet_decision.png \
 	    --hot build/decision_ss_hot/spec/cmpdec/ss_hot_* --cold build/decision_ss_cold/spec/cmpdec/ss_cold_*
+
+# power of the front end, the encoder side and the ladder at tt, for the datasheet
+power-blocks: requirements tools netlists
+	signoff sim $(CONFIG) power_blocks --corner tt --out build/power_blocks
+	$(PYTHON) benches/plot_datasheet.py power build/power_blocks/spec/power_blocks/tt/run.log \
+	    doc/datasheet_power.png
 
 # on-resistance of the slice's input switch over the input range, every corner
 switchres:

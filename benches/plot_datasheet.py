@@ -120,6 +120,30 @@ def plot_decision(args):
     save(figure, args.png)
 
 
+POWER_PARTS = (("front end", "frontend_mw"), ("encoder side", "encoder_mw"), ("ladder", "ladder_mw"))
+
+
+def power_parts(log):
+    """(part, mW) of the power_blocks run, with the total it printed, which must be their sum."""
+    figures = read_figures(log)
+    parts = [(name, number(figures, key, log)) for name, key in POWER_PARTS]
+    total = number(figures, "power_mw", log)
+    if abs(sum(value for _, value in parts) - total) > 1e-3 * max(1.0, abs(total)):
+        raise FigureError(f"{log}: the parts do not add up to power_mw")
+    return parts, total
+
+
+def plot_power(args):
+    parts, total = power_parts(args.log)
+    figure, axis = plt.subplots(figsize=SIZE, dpi=100)
+    axis.bar([name for name, _ in parts], [value for _, value in parts], width=0.5)
+    for index, (_, value) in enumerate(parts):
+        axis.text(index, value, f"{value:.2f}", ha="center", va="bottom", fontsize=8)
+    axis.set_ylabel("power at 250 MS/s, tt (mW)")
+    axis.set_title(f"total {total:.2f} mW", fontsize=9)
+    save(figure, args.png)
+
+
 def plot_sndr(args):
     figure, axis = plt.subplots(figsize=SIZE, dpi=100)
     for corner, params in (("ss_hot", args.hot), ("ss_cold", args.cold)):
@@ -149,6 +173,9 @@ def main(argv=None):
     decision.add_argument("png")
     decision.add_argument("--hot", nargs="+", required=True)
     decision.add_argument("--cold", nargs="+", required=True)
+    power = commands.add_parser("power")
+    power.add_argument("log")
+    power.add_argument("png")
     sndr = commands.add_parser("sndr")
     sndr.add_argument("png")
     sndr.add_argument("--hot", required=True, help="params.json of the model bench at ss_hot")
@@ -156,7 +183,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         {"transfer": plot_transfer, "thresholds": plot_thresholds, "decision": plot_decision,
-         "sndr": plot_sndr}[args.curve](args)
+         "sndr": plot_sndr, "power": plot_power}[args.curve](args)
     except (FigureError, ParameterError, ValueError) as error:
         print(f"plot failed: {error}", file=sys.stderr)
         return 1

@@ -166,3 +166,24 @@ The model is within 1 dB of the transistors at both corners, 0.9 dB high at ss_h
 low at ss_cold, and reads a worst code error one or two codes smaller, so it is somewhat
 optimistic about the worst single sample. Both miss the function row's 1 LSB at the slow corners for this fast sine, from the same
 front-end causes as the sndr row.
+
+Planted fault on the model's path
+---------------------------------
+
+tests/faults/ladder_bottom_unit_long.patch draws the ladder's bottom unit at twice its length, a
+slip in one of 32 identical lines. signoff plants it for the row cmpdec_sign, which catches it at
+both slow corners (the slice at tap 1 takes the wrong side of 6.25 mV in 2 of 10 decisions, and
+at ss_hot it also decides in 1.28 ns). The same patch moves the model's figures, because the
+model bench measures each simulated slice's threshold against the ladder it holds. The model
+bench at ss_hot on a copy with the patch applied (``signoff sim signoff/pemroflash.toml model
+--corner ss_hot``) gave:
+
+==========================  ===============  ==============
+Model figure, ss_hot        without          with the patch
+==========================  ===============  ==============
+offset at tap 1, code 1000  3.38 mV          11.63 mV
+offset at tap 1, at tt      4.38 mV          12.13 mV
+DNL                         0.016 LSB        0.361 LSB
+SNDR, thresholds alone      31.29 dB         30.54 dB
+SNDR                        25.31 dB         24.44 dB
+==========================  ===============  ==============

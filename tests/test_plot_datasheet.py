@@ -69,3 +69,21 @@ def test_sndr_sweep_of_a_garbled_parameter_file_fails():
     from model.thresholds import ParameterError
     with pytest.raises(ParameterError):
         plot_datasheet.sndr_sweep(CASES / "model_params_garbled.json")
+
+
+def test_power_parts_are_read_and_must_add_up(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("frontend_mw = 2.5\nencoder_mw = 1.0\nladder_mw = 0.1\npower_mw = 3.6\n")
+    parts, total = plot_datasheet.power_parts(log)
+    assert parts == [("front end", 2.5), ("encoder side", 1.0), ("ladder", 0.1)]
+    assert total == pytest.approx(3.6)
+    log.write_text("frontend_mw = 2.5\nencoder_mw = 1.0\nladder_mw = 0.1\npower_mw = 7.2\n")
+    with pytest.raises(FigureError):
+        plot_datasheet.power_parts(log)
+
+
+def test_a_missing_power_part_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("frontend_mw = 2.5\nladder_mw = 0.1\npower_mw = 2.6\n")
+    with pytest.raises(FigureError):
+        plot_datasheet.power_parts(log)
