@@ -56,16 +56,11 @@ def main():
     except (ts.SearchError, ParameterError) as error:
         print(f"agreement failed: {error}", file=sys.stderr)
         return 1
-    children = os.times()
-
+    slice_values = {}
     for k in sorted(results):
-        print(f"slice{k}_code = {results[k].code}")
-        print(f"slice{k}_after_mv = {(results[k].after - results[k].ideal) / MV:.4f}")
-    for name, value in values.items():
-        print(f"{name} = {trim.format_value(value)}")
-    print(f"rounds = {rounds}")
-    print(f"ngspice_cpu_s = {children.children_user + children.children_system:.1f}")
-    print(f"wall_s = {time.time() - started:.1f}")
+        slice_values[f"slice{k}_code"] = results[k].code
+        slice_values[f"slice{k}_residual_mv"] = results[k].residual / MV
+    trim.print_figures(slice_values | values, rounds, started)
     return 0
 
 

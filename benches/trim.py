@@ -314,6 +314,16 @@ def corner_settings(env):
             float(env["SIGNOFF_VREFP"]))
 
 
+def print_figures(values, rounds, started):
+    """The bench's figures, then its round count and the CPU its ngspice processes took."""
+    children = os.times()
+    for name, value in values.items():
+        print(f"{name} = {format_value(value)}")
+    print(f"rounds = {rounds}")
+    print(f"ngspice_cpu_s = {children.children_user + children.children_system:.1f}")
+    print(f"wall_s = {time.time() - started:.1f}")
+
+
 def main():
     env = os.environ
     workdir, vdd, vrefn, vrefp = corner_settings(env)
@@ -325,13 +335,7 @@ def main():
     except ts.SearchError as error:
         print(f"trim search failed: {error}", file=sys.stderr)
         return 1
-    children = os.times()
-
-    for name, value in figures(results).items():
-        print(f"{name} = {format_value(value)}")
-    print(f"rounds = {rounds}")
-    print(f"ngspice_cpu_s = {children.children_user + children.children_system:.1f}")
-    print(f"wall_s = {time.time() - started:.1f}")
+    print_figures(figures(results), rounds, started)
     return 0
 
 

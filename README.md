@@ -20,14 +20,20 @@ and the encoder, which are not drawn yet.
  VIN ─┬───────────┬──── ... ───┐
       │           │            │
     ┌─┴─┐       ┌─┴─┐        ┌─┴─┐   P/N    ┌─────────┐  T   ┌────────┐  Y   ┌─────┐  Z   ┌─────┐  B  ┌─────┐
-    │S/H│ ...   │S/H│  ...   │S/H│ ───────► │ SR x31  │ ───► │corr x15│ ───► │ a·b̄ │ ───► │ ROM │ ──► │ reg │ ──► D[4:0]
-    │cmp│       │cmp│        │cmp│          │ +filter │      │odd x16 │      │ x31 │      │5 BL │     └─────┘
-    └─┬─┘       └─┬─┘        └─┬─┘          └────┬────┘      └───▲────┘      └─────┘      └──▲──┘
-  tap1│ rppd ladder│tap k  tap31│                │ DONE         DIR                  EVAL, PRE │
-VREFN ┴────────────┴──── ... ───┴ VREFP          └──────────────► pf_evaltime ─────────────────┘
- CLK ──► pf_clkgen ──► SMP/SMPB (sampling) and CLKC/CLKCB (evaluate) to 31 slices, CK to the register and pf_evaltime
- TRIM[123:0] ──► 4 bits per comparator, static
+    │S/H│ ...   │S/H│  ...   │S/H│ ───────► │ SR x31  │ ───► │corr x15│ ───► │ a·b̄ │ ───► │ ROM │ ──► │ reg │ ──┬─► D[4:0]
+    │cmp│       │cmp│        │cmp│          │ +filter │      │odd x16 │      │ x31 │      │5 BL │     └─────┘   │
+    └─┬─┘       └─┬─┘        └─┬─┘          └────┬────┘      └───▲────┘      └─────┘      └──▲──┘               │
+  tap1│ rppd ladder│tap k  tap31│                │ DONE         DIR ◄── pf_tracker ◄─────────┼──────────────────┘
+VREFN ┴────────────┴──── ... ───┴ VREFP          └──────────────► pf_evaltime ───────────────┘ EVAL, PRE
+ CLK ──► pf_clkgen ──► SMP/SMPB (sampling) and CLKC/CLKCB (evaluate) to 31 slices, CK to the register and pf_tracker
+ TRIM[123:0] ──► 4 bits per comparator, static        RSTN ──► pf_tracker
 ```
+
+The slope tracker (rtl/pf_tracker.sv) registers DIR on CK from the last two codes: high when the
+code rose, low when it fell, held when they are equal. In every converter bench it runs in
+ngspice through d_cosim at its routed CLK-to-DIR delay (doc/notes_tracker_cosim.rst), and it goes
+through the kit's OpenROAD flow on its own (doc/notes_tracker.rst). doc/datasheet.md is the
+macro's datasheet.
 
 ## Ports
 
@@ -37,26 +43,31 @@ VREFN ┴────────────┴──── ... ───┴ VR
 | VIN | input | 0.65 to 1.05 V, from a 100 ohm source |
 | VREFP, VREFN | input | ladder references, 1.05 V and 0.65 V |
 | CLK | input | 250 MHz, 50% duty |
-| RSTN | input | slope tracker reset, active low; DIR (slope direction, 1 for a rising input) comes from the tracker inside |
+| RSTN | input | slope tracker reset, asynchronous, active low |
 | TRIM[4k-1:4k-4] | input | static trim code of comparator k, offset binary, mid-scale 1000 |
 | D[4:0] | output | code, registered on CLK rising, one cycle after the sample |
 
 ## Results
 
-Each figure names its bench and whether it comes from the schematic or the extracted layout. The
-converter's figures are those of the last recorded CI run (whole `signoff run` at commit 9f925be,
-SIGNOFF OPEN), in which every bench that holds a comparator slice simulates the four drawn
-slices' extraction. The drawn slice's own sign-off (`signoff run signoff/pemroflash_slice.toml`)
-ended SIGNOFF PASS in the same run. Rows not yet met are on the pending list, signoff/pending,
-with their reasons. Run times are in doc/cpu_time.rst.
+Each figure names its bench and the netlist it simulates. "Extracted" means that the bench's
+comparator slices are the four drawn slices' extraction (pf_cmp_t1, t7, t17 and t25), while the
+ladder, the clock generator, the SR latches, the encoder and the kit's cells in the same bench
+are schematics, so signoff labels such a figure "on the schematic" and names those cells in its
+note. "Schematic" means that the bench holds no slice. The model's figures come from its own
+block simulations, which hold extracted slices in the same way. The converter's transistor
+figures are those of the last recorded CI run, named in the CI column's note below; rows not yet
+met are on the pending list, signoff/pending, with their reasons. Run times are in
+doc/cpu_time.rst, and the datasheet (doc/datasheet.md) gives the same figures by corner with its
+curves.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_hot | Bench, netlist | Status |
 |---|---|---|---|---|---|---|---|
-| bubble_correction | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic (no slice in it) | met |
+| bubble_correction | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic | met |
 | bubble_eval_order (own) | 0 | 0 | 0 | 0 | 0 | bubble, schematic | met |
 | encoder_delay | 1.2 ns | | 1.054 ns | | | encdelay, schematic | met |
 | late_decision_union (own) | 0 | | 0 | | | encdelay, schematic | met |
 | comparator_decision | 1.2 ns | | 1.136 ns | 1.166 ns | | cmpdec, extracted | met |
+| cmpdec_sign (own) | 0 | | 0 | 0 | | cmpdec, extracted | met |
 | trim_range | 20 mV | 31.3 mV | 30.4 mV | 24.7 mV | 33.7 mV | trimrange, extracted | met |
 | power | 4 mW | 3.89 mW | | | | power, extracted | met |
 | function_typical | 1 LSB | 1 LSB | | | | sine, extracted | met |
@@ -64,63 +75,78 @@ with their reasons. Run times are in doc/cpu_time.rst.
 | ramp_codes | 32 | 32 | 32 | 32 | 32 | ramp, extracted | met |
 | trim_error | 3.75 mV | 2.69 mV, worst of 10 samples (2.06 to 2.69) | | | | trim, extracted | met |
 | trim_error_before (stretch) | none | 15.25 to 24.25 mV | | | | trim, extracted | printed |
+| model_agreement | 0.15 LSB | 0.05 LSB, worst of 3 samples (0.01 to 0.05) | | | | agreement, extracted, and the model | met |
+| sndr | 28 dB | | 25.3 dB | 22.8 dB | | model bench, extracted slices, and the model | not met |
+| tracker_loop (own) | 0 | 0 | 0 | 0 | 0 | tracker_cosim, schematic, tracker in d_cosim | met |
+| tracker_bench | 0 | 0 of 330 cycles | | | | tracker, Icarus | met |
+| tracker_reset, tracker_reset_value (own) | 0, 0 | 0, 0 | | | | tracker_reset, Icarus | met |
+| tracker_route | 0 | 0 | | | | tracker_flow, OpenROAD | met |
+| tracker_setup, tracker_hold | 0 ns | 0.0755 ns, 0.045 ns (worst of slow and fast, 5% derate) | | | | tracker_flow, OpenROAD | met |
 | frontend_settled (own) | 1.25 mV | 9.35 mV | 31.4 mV | 39.7 mV | 1.53 mV | settle, extracted | not met |
 | encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
 | ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, extracted | not met |
-| sndr, model_agreement | 28 dB, 0.15 LSB | | | | | no model yet | not built |
-| tracker_loop (own) | 0 | 0 | 0 | 0 | 0 | tracker_cosim, schematic (no slice in it), tracker in d_cosim | met |
-| tracker rows | | | | | | tracker's own benches and flow | not built |
 
-The bubble and encdelay benches hold the encoder and the evaluation timing alone, so they have no
-slice to extract. The trim bench's run folder holds the netlist it simulates (cells.spice), whose
-four slices are headed "extracted by Magic", although signoff's note on trim_error_before calls
-the figure measured on the schematic (signoff/pending, trim_label). On the extraction cmpdec decides at tap 1 in 1.136 and 1.166 ns and at tap 31
-in 1.108 and 1.104 ns (ss_hot, ss_cold), and trimrange steps by 3.62 to 5.31 mV at tt on taps 1,
-16 and 31. The blocks' shortest benches held their rows at six crossings of the supply,
+The transistor figures of the converter's rows above are from the CI run at commit 9f925be, with
+DIR still driven from the bench; the model, agreement and tracker figures are from the runs named
+in their notes.
+
+The sndr row misses at both slow corners because of the front end: the model's SNDR from its
+trimmed thresholds alone is 31.3 and 31.5 dB, and the aperture spread (199 and 272 ps from tap 1
+to tap 31) and the tracking memory (6.2 and 8.3% of a full-scale step at tap 1) take it to 25.3
+and 22.8 dB (doc/notes_model.rst). The transistor sine at the same corners reads 24.3 and 23.9 dB
+with a worst code error of 3 and 5 LSB, against the model's 25.3 and 23.0 dB and 2 and 3 LSB on
+the same record (`make sine-corners sine-compare`). The redesigned front end (bootstrapped input
+switches) is the fix. The agreement row compares the largest DNL of the 31 trimmed thresholds
+from the transistors' own trim with the model's prediction from each slice's untrimmed
+threshold and step (doc/notes_agreement.rst).
+
+The sampled front end meets the specification's transistor rows at every corner on the ramp and
+the typical sine, but several of its own budgets are open (signoff/pending, rows frontend and
+frontend_settled, doc/notes_frontend.rst). The input switch is 11.6 kohm at 0.65 V at ss_cold
+against 2 kohm, so the hold nodes are 9.35 to 39.7 mV from settled after a full-scale step
+(extracted) and the aperture spread is 79, 192 and 273 ps at tt, ss_hot and ss_cold (aperture
+bench, schematic) against 20 ps. With a shared VIN the front end puts all 31 thresholds -4.0 to
++6.5 mV from ideal over the four corners (`make frontend-check`, mid-scale trim, schematic),
+within 2.56 mV of the slice benches except at ss_hot (3.19 mV against 3.125 mV), and VIN through
+50, 100 and 200 ohm moves a threshold by up to 2.0 mV against 1.25 mV (`make frontend-source`,
+tt, schematic). The blocks' shortest benches held their rows at six crossings of the supply,
 temperature and passive ranges on the schematic, before the slice was drawn (doc/crossings.rst);
 they have not been run on the extraction.
-
-The sampled front end meets the specification's rows at every corner, but several of its own
-budgets are open (signoff/pending, rows frontend and frontend_settled, doc/notes_frontend.rst).
-The input switch is 11.6 kohm at 0.65 V at ss_cold against 2 kohm, because a wider PMOS switch
-moved the thresholds apart (doc/failures/switch_injection.rst, doc/failures/frontend_settling.rst),
-so the hold nodes are 9.35 to 39.7 mV from settled after a full-scale step (extracted) and the
-aperture spread (aperture bench, schematic) is 79 ps at tt, 192 ps at ss_hot and 273 ps at
-ss_cold against 20 ps. With a shared VIN the front end puts all 31 thresholds -4.0 to +6.5 mV
-from ideal over the four corners (`make frontend-check`, mid-scale trim, schematic), within
-2.56 mV of the slice benches except at ss_hot (3.19 mV against 3.125 mV), and VIN through 50,
-100 and 200 ohm moves a threshold by up to 2.0 mV against 1.25 mV (`make frontend-source`, tt,
-schematic).
 
 ## Commands
 
 `make` installs the Python packages in requirements.txt, checks that ngspice, signoff and Icarus
-Verilog (iverilog) are on the PATH, regenerates the netlists, compiles the slope tracker for
-ngspice's d_cosim into build/cosim (`make cosim`, doc/notes_tracker_cosim.rst) and runs 20 conversions of the embedded sine (tt, 1.2 V, 27 C)
-on transistors, printing a line a clock cycle. It then prints the codes against the sampled input
+Verilog are on the PATH, regenerates the netlists, compiles the slope tracker for ngspice's
+d_cosim into build/cosim and runs 20 conversions of the embedded sine (tt, 1.2 V, 27 C) on
+transistors, printing a line a clock cycle. It then prints the codes against the sampled input
 and writes build/quick_tt.png, in about 6 minutes. `make sine` runs the full 128-conversion sine
 as CI does, and `make help` lists every target.
 
-`make test` runs the tests of the measurement code, the trim search and the encoder logic. CI (.ci/run) calls it,
-then signs off.
+`make test` runs the tests of the measurement code, the trim search, the model, the encoder logic
+and the tracker's benches. CI (.ci/run) calls it, then signs off.
 
 Sign-off needs `signoff`, which is installed on the build machine. `signoff run
 signoff/pemroflash.toml` runs every bench at every corner of the specification. Only a last line
 of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending
-list, signoff/pending, which CI prints. The figures above were made with ngspice-45, gdstk 1.0.3 and
-signoff 1.6c on the IHP SG13G2 kit installed under $PDK_ROOT.
+list, signoff/pending, which CI prints. The tracker's flow needs OpenROAD-flow-scripts under
+$FLOW_HOME with OpenROAD and Yosys on the PATH. The figures above were made with ngspice-45,
+Icarus Verilog 13.0, gdstk 1.0.3, OpenROAD 26Q2 and signoff 1.6c on the IHP SG13G2 kit installed
+under $PDK_ROOT.
 
-Other targets: `make sizing` sweeps the gm/ID and delay tables, `make aperture` runs the aperture
-bench at both slow corners, `make clkgen` the clock spines' sampling edge, skew and power at every corner,
-`make switchres` the input switch's on-resistance at every corner, `make netlists` types out the
-generated netlists and decks. The front end with a shared VIN takes about 80 minutes a run:
-`make -j4 frontend-check` runs it at the four corners, `make -j2 frontend-source` at tt with VIN
-through 50 and 200 ohm, `make slice-thresholds` the slice benches' untrimmed thresholds with nominal
-devices, and `make frontend-compare` compares them (doc/notes_frontend.rst).
-`make layout` draws the four comparator slices into build/layout and their picture into
-doc/layout_pf_cmp.png, and signoff/pemroflash_slice.toml signs off the drawn slices on their own
-(doc/notes_layout.rst). `make -k -j2 crossings` runs the blocks' shortest benches at the
-crossings of the ranges (doc/crossings.rst).
+Other targets:
+
+| Target | What it runs | Record |
+|---|---|---|
+| `make model` | the model bench at ss_hot and ss_cold, then the model on the sine bench's record | doc/notes_model.rst |
+| `make -j2 sine-corners`, `make sine-compare` | the transistor sine at ss_hot and ss_cold (about 35 minutes each), then against the model | doc/notes_model.rst |
+| `make tracker` | the tracker's RTL bench, Icarus reset test and flow | doc/notes_tracker.rst |
+| `make decision-curve`, `make power-blocks` | decision time against overdrive at both slow corners, power by block at tt | doc/datasheet.md |
+| `make layout` | the four drawn comparator slices into build/layout and doc/layout_pf_cmp.png | doc/notes_layout.rst |
+| `make sizing` | the gm/ID and delay tables | sizing/ |
+| `make aperture`, `make clkgen`, `make switchres` | aperture at both slow corners, the clock spines at every corner, the input switch's resistance | doc/notes_frontend.rst, doc/notes_clkgen.rst |
+| `make -j4 frontend-check`, `make -j2 frontend-source`, `make slice-thresholds`, `make frontend-compare` | the front end with a shared VIN at every corner (about 80 minutes a run), with 50 and 200 ohm sources, against the slice benches | doc/notes_frontend.rst |
+| `make -k -j2 crossings` | the blocks' shortest benches at the crossings of the ranges | doc/crossings.rst |
+| `make netlists`, `make cosim` | the generated netlists and decks, the tracker's d_cosim image | |
 
 ## Layout of the repository
 
@@ -129,8 +155,11 @@ crossings of the ranges (doc/crossings.rst).
 | cells/ | leaf blocks, one subcircuit a file |
 | netlist/ | front end, encoder and top level, typed out by the scripts beside them |
 | layout/ | the comparator slice's layout script and its picture script |
-| benches/ | ngspice decks, the trim search command and the post scripts |
+| benches/ | ngspice decks, the trim, model and agreement commands, the tracker's benches and the post scripts |
 | measure/ | code error of a converter record, front end thresholds against the slice benches |
+| model/ | behavioural model of the converter: thresholds and trim, sampling, comparators, encoder, slope tracker |
+| rtl/ | the slope tracker in SystemVerilog and its d_cosim wrapper |
+| flow/ | the tracker's OpenROAD-flow-scripts configuration and constraints |
 | sizing/ | gm/ID and delay tables and the script that sweeps them |
 | signoff/ | sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, cases and planted faults |
