@@ -79,6 +79,7 @@ slices. The transistor rows of the converter come from the CI run at commit 9f92
 | Single bubbles decoded by the slope rule | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic |
 | Codes checked with the tracker driving DIR | 24 of 24 | 24 | 24 | 24 | 24 | tracker_cosim, schematic |
 | Power at 250 MS/s | 4 mW | 3.89 mW | | | | power, extracted |
+| Power of the front end, encoder side, ladder | | 3.31, 0.49, 0.10 mW | | | | power_blocks, extracted |
 | Sampled noise, input-referred (estimate) | | | 0.48 mV | 0.38 mV | | model bench, .noise and kT/C |
 | Aperture spread, tap 1 to tap 31 | | | 199 ps | 272 ps | | model bench, extracted |
 | Tracker CLK to DIR (routed, 5% derate) | | | 0.62 ns (slow Liberty) | | 0.24 ns (fast Liberty) | tracker_flow, OpenROAD |
@@ -106,8 +107,13 @@ slices, mid-scale trim (`make decision-curve`). The 1.2 ns line is the specifica
 
 ![Decision time against overdrive](datasheet_decision.png)
 
-Power by block at tt comes from `make power-blocks`, which runs the power deck with the front
-end, the encoder side and the ladder on supplies of their own.
+Power by block at tt, 32 conversions of the sine with mid-scale trim (`make power-blocks`, the
+power deck with the front end, the encoder side and the ladder's references on supplies of their
+own, extracted slices). The front end holds the 31 slices and the clock generator, the encoder
+side the SR latches, correction cells, ROM, evaluation timing, output register and the tracker's
+DIR buffer. The tracker itself runs in d_cosim and draws no supply current in this deck:
+
+![Power by block](datasheet_power.png)
 
 The drawn comparator slice (pf_cmp_t25, `make layout`):
 
