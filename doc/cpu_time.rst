@@ -389,3 +389,76 @@ signal. Neither cost can be cut from the project's side without changing what is
 extraction is signoff's own, and merging the fingers or dropping the dummies would simulate a
 netlist other than the drawn one. The lever that remains is fewer time points a conversion,
 which has not been tried, and the compact redraw of the slice, which will change both counts.
+
+The landing with the model, the agreement bench and the slope tracker
+---------------------------------------------------------------------
+
+A clean-clone run of ``.ci/run`` at commit 6334ee9, with an empty HOME and nothing beside it on
+the 8-core build machine, passed after 74.8 minutes and 364 minutes of CPU (user 21849 s, system
+39 s, which .ci/run now prints from the shell's ``times``). pemroflash's spec group took 3964 s
+and its faults group, with three faults, 491 s; pemroflash_slice took under a minute. The
+slope tracker runs in d_cosim in every converter deck, whose ``.control`` blocks set
+``xtrtol=7`` so that the analog part keeps ngspice's usual truncation-error tolerance, and the
+bubble and encdelay decks now end with ``quit`` (doc/failures/converter_deck_ran_twice.rst).
+Times of its runs, from each run folder's first and last file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Bench
+     - Corners or samples
+     - Time each
+   * - ramp
+     - tt, ss_hot, ss_cold, ff_hot
+     - 34.0, 28.3, 30.6, 34.5 min
+   * - sine
+     - tt
+     - 35.1 min, started 31 minutes into the run
+   * - trim
+     - ten samples at tt
+     - 6.8 to 7.6 min (70 min in all)
+   * - agreement (new)
+     - three samples at tt
+     - 7.2 to 7.6 min
+   * - model (new)
+     - ss_hot, ss_cold
+     - 4.1, 3.9 min
+   * - tracker_cosim (new)
+     - four corners
+     - 2.5 to 3.0 min
+   * - tracker, tracker_reset, tracker_flow (new)
+     - no corner
+     - under 0.1, under 0.1, 0.9 min (the flow on two cores)
+   * - power
+     - tt
+     - 10.5 min
+   * - ramp500
+     - ss_hot, ss_cold
+     - 8.7, 9.5 min
+   * - bubble
+     - four corners
+     - 5.1 to 5.4 min
+   * - trimrange
+     - four corners
+     - 5.2 to 5.8 min
+   * - encdelay
+     - ss_hot
+     - 4.1 min
+   * - settle
+     - four corners
+     - 2.0 to 2.2 min
+   * - cmpdec
+     - ss_hot, ss_cold
+     - 0.3 min each
+
+The runs sum to about 335 core-minutes before the faults. Every new bench stays under 10 minutes
+a corner or sample. Against the run at 9f925be the same benches took 0.6 to 0.8 times as long
+(ramps 28 to 35 against 38 to 46 minutes, trim samples 7 against 9 to 11, trimrange 5 against
+9). Only the bubble and encdelay decks changed in a way that explains part of that; the other
+benches hold the same devices and options, so the rest is the machine, which ran nothing else
+this time, and we do not count it as a saving. signoff starts the runs in the order of the
+locked rows, so the sine, whose row comes late, starts once the ramps, the trim and agreement
+samples and the block benches have freed cores, and sets the end of the spec group. On a
+machine 1.4 times slower the same run would take about 105 minutes, inside the 120 allowed; on
+2 cores it would take at least 180 minutes, which is still open.

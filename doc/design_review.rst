@@ -392,4 +392,8 @@ are open here and their rows stand on the pending list.
      - Every new bench at most 10 minutes a corner, CI under 100 minutes on 8 cores, and the
        extraction's cost per conversion measured.
      - doc/cpu_time.rst bench by bench, and .ci/run's printed wall time.
-     - See doc/cpu_time.rst for the run of this landing.
+     - Met on 8 cores: the clean-clone CI run at 6334ee9 took 74.8 minutes and 364 CPU-minutes,
+       with every new bench under 10 minutes a corner or sample (doc/cpu_time.rst). The
+       extraction's cost was measured as counts: 70 MOS instances a slice against 33 in the
+       schematic, since every finger is its own device, and 74 dummy capacitors. No cut that
+       keeps the drawn netlist was found. A 2-core machine would still need about 180 minutes.

@@ -69,7 +69,7 @@ curves.
 | comparator_decision | 1.2 ns | | 1.136 ns | 1.166 ns | | cmpdec, extracted | met |
 | cmpdec_sign (own) | 0 | | 0 | 0 | | cmpdec, extracted | met |
 | trim_range | 20 mV | 31.3 mV | 30.4 mV | 24.7 mV | 33.7 mV | trimrange, extracted | met |
-| power | 4 mW | 3.89 mW | | | | power, extracted | met |
+| power | 4 mW | 3.90 mW | | | | power, extracted | met |
 | function_typical | 1 LSB | 1 LSB | | | | sine, extracted | met |
 | function_corners | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp, extracted | met |
 | ramp_codes | 32 | 32 | 32 | 32 | 32 | ramp, extracted | met |
@@ -84,18 +84,20 @@ curves.
 | tracker_setup, tracker_hold | 0 ns | 0.0755 ns, 0.045 ns (worst of slow and fast, 5% derate) | | | | tracker_flow, OpenROAD | met |
 | frontend_settled (own) | 1.25 mV | 9.35 mV | 31.4 mV | 39.7 mV | 1.53 mV | settle, extracted | not met |
 | encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
-| ramp_500 (stretch) | 32 | | 1 | none read | | ramp500, extracted | not met |
+| ramp_500 (stretch) | 32 | | 1 | 1 | | ramp500, extracted | not met |
 
-The transistor figures of the converter's rows above are from the CI run at commit 9f925be, with
-DIR still driven from the bench; the model, agreement and tracker figures are from the runs named
-in their notes.
+Every figure in the table comes from the clean-clone CI run at commit 6334ee9 (`.ci/run` with an
+empty HOME, 74.8 minutes on 8 cores, 364 CPU-minutes): pemroflash ended SIGNOFF OPEN with 20 of
+22 spec items passed and the other two on the pending list, its three planted faults caught, and
+pemroflash_slice ended SIGNOFF PASS. In that run the slope tracker drove DIR in every converter
+bench.
 
 The sndr row misses at both slow corners because of the front end: the model's SNDR from its
 trimmed thresholds alone is 31.3 and 31.5 dB, and the aperture spread (199 and 272 ps from tap 1
 to tap 31) and the tracking memory (6.2 and 8.3% of a full-scale step at tap 1) take it to 25.3
 and 22.8 dB (doc/notes_model.rst). The transistor sine at the same corners reads 24.3 and 23.9 dB
 with a worst code error of 3 and 5 LSB, against the model's 25.3 and 23.0 dB and 2 and 3 LSB on
-the same record (`make sine-corners sine-compare`). The redesigned front end (bootstrapped input
+the same record (`make sine-corners sine-compare`, DIR then still from the bench). The redesigned front end (bootstrapped input
 switches) is the fix. The agreement row compares the largest DNL of the 31 trimmed thresholds
 from the transistors' own trim with the model's prediction from each slice's untrimmed
 threshold and step (doc/notes_agreement.rst).

@@ -58,16 +58,17 @@ Every figure names the run that made it and the netlist it comes from. "Extracte
 four drawn comparator slices' extraction, with the ladder, clock generator, latches and encoder
 as schematics beside them; "schematic" means a bench with no slice in it; "model" means the
 Python model with parameters from its own block simulations at the corner, which hold extracted
-slices. The transistor rows of the converter come from the CI run at commit 9f925be, with DIR then driven from the bench; the other figures come from the runs named in the table.
+slices. Unless the table names another run, a figure comes from the clean-clone CI run at
+commit 6334ee9, in which the slope tracker drove DIR in every converter bench.
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_hot | Run, netlist |
 |---|---|---|---|---|---|---|
 | Resolution, sample rate | | 5 bits, 250 MS/s | | | | |
 | Codes present, 128-conversion ramp | 32 | 32 | 32 | 32 | 32 | ramp, extracted |
 | Worst code error, ramp | 1 LSB | 1 | 1 | 1 | 1 | ramp, extracted |
-| Worst code error, -0.5 dBFS sine at 99.6 MHz | 1 LSB | 1 | 3 | 5 | | sine (tt in CI; ss by `make sine-corners`), extracted |
-| SNDR, -0.5 dBFS at 99.6 MHz, 128 points | | | 24.3 dB | 23.9 dB | | sine, extracted (`make sine-compare`) |
-| SNDR, -0.5 dBFS near 0.4 fs, 4096 points | 28 dB | | 25.3 dB | 22.8 dB | | model (`make model`), not met |
+| Worst code error, -0.5 dBFS sine at 99.6 MHz | 1 LSB | 1 | 3 | 5 | | sine, extracted (ss by `make sine-corners`, DIR from the bench) |
+| SNDR, -0.5 dBFS at 99.6 MHz, 128 points | | | 24.3 dB | 23.9 dB | | sine, extracted (`make sine-compare`, DIR from the bench) |
+| SNDR, -0.5 dBFS near 0.4 fs, 4096 points | 28 dB | | 25.3 dB | 22.8 dB | | model, not met |
 | SNDR, -0.5 dBFS at 25 MHz, 4096 points | | | 30.0 dB | 28.9 dB | | model |
 | Max DNL after trim, 31 thresholds | | 0.26 to 0.37 LSB (3 samples) | | | | agreement, extracted |
 | Model against transistors, max DNL | 0.15 LSB | 0.01 to 0.05 LSB | | | | agreement, extracted, and model |
@@ -78,8 +79,8 @@ slices. The transistor rows of the converter come from the CI run at commit 9f92
 | Encoder delay, last latch to code | 1.2 ns | | 1.054 ns | | | encdelay, schematic |
 | Single bubbles decoded by the slope rule | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic |
 | Codes checked with the tracker driving DIR | 24 of 24 | 24 | 24 | 24 | 24 | tracker_cosim, schematic |
-| Power at 250 MS/s | 4 mW | 3.89 mW | | | | power, extracted |
-| Power of the front end, encoder side, ladder | | 3.31, 0.49, 0.10 mW | | | | power_blocks, extracted |
+| Power at 250 MS/s | 4 mW | 3.90 mW | | | | power, extracted |
+| Power of the front end, encoder side, ladder | | 3.31, 0.49, 0.10 mW | | | | power_blocks (`make power-blocks`), extracted |
 | Sampled noise, input-referred (estimate) | | | 0.48 mV | 0.38 mV | | model bench, .noise and kT/C |
 | Aperture spread, tap 1 to tap 31 | | | 199 ps | 272 ps | | model bench, extracted |
 | Tracker CLK to DIR (routed, 5% derate) | | | 0.62 ns (slow Liberty) | | 0.24 ns (fast Liberty) | tracker_flow, OpenROAD |
@@ -93,11 +94,19 @@ macro's purpose, is converted within 1 LSB at every corner (ramp).
 
 ## Curves
 
-DNL and INL after trim, one mismatch sample at tt (agreement bench, sample 1 of `signoff sim signoff/pemroflash.toml agreement --corner tt --samples 3`, extracted; the transistors' own trim):
+DNL and INL after the production trim, mismatch sample 1 at tt (trim bench of the CI run at
+commit 6334ee9, extracted):
 
 ![DNL and INL after trim](datasheet_thresholds.png)
 
-SNDR against input frequency at the slow corners, from the model (`make model` and `benches/plot_datasheet.py sndr`, 4096-point records, parameters from the model bench on extracted slices):
+Ramp transfer at tt, 128 conversions with nominal devices and mid-scale trim, each code against
+VIN at the converter's fitted sampling instant (ramp bench of the CI run at commit 6334ee9,
+extracted):
+
+![Ramp transfer](datasheet_transfer.png)
+
+SNDR against input frequency at the slow corners, from the model (`benches/plot_datasheet.py sndr`, 4096-point records, on the parameters of the model bench in the
+CI run at commit 6334ee9, whose block simulations hold extracted slices):
 
 ![SNDR against input frequency](datasheet_sndr.png)
 
