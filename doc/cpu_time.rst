@@ -452,7 +452,7 @@ Times of its runs, from each run folder's first and last file:
      - ss_hot, ss_cold
      - 0.3 min each
 
-The runs sum to about 335 core-minutes before the faults. Every new bench stays under 10 minutes
+The runs' own times add up to about 360 minutes before the faults. Every new bench stays under 10 minutes
 a corner or sample. Against the run at 9f925be the same benches took 0.6 to 0.8 times as long
 (ramps 28 to 35 against 38 to 46 minutes, trim samples 7 against 9 to 11, trimrange 5 against
 9). Only the bubble and encdelay decks changed in a way that explains part of that; the other
