@@ -127,6 +127,16 @@ def trim_sources(tap, vdd):
             for bit in range(th.BITS)]
 
 
+def slice_lines(k, vdd):
+    """Slice k on its own share of the source, at mid-scale trim, loaded by its SR latch."""
+    trims = " ".join(f"tr{k}_{bit}" for bit in reversed(range(th.BITS)))
+    return ([f"rin{k} insrc{k} in{k} {SOURCE_OHMS}", f"cin{k} in{k} 0 {WIRE_FF:.4f}f"]
+            + trim_sources(k, vdd)
+            + [f"xcmp{k} in{k} tap{k} smp smpb clkc clkcb op{k} on{k} {trims} vdd 0 "
+               f"{gen_levels.slice_cell(k)}",
+               f"xlatch{k} op{k} on{k} t{k} tb{k} done{k} vdd 0 pf_srlatch"])
+
+
 def slice_deck(header, netlist, vdd, vrefn, vrefp, latch_high):
     """The slices on the loaded ladder with the clock bed, each latch starting in a given state."""
     taps = " ".join(f"tap{k}" for k in range(1, gen_levels.SLICES + 1))
@@ -158,16 +168,9 @@ def slice_deck(header, netlist, vdd, vrefn, vrefp, latch_high):
     for k in TAPS:
         lines += [f"* slice {k}",
                   f"vbase{k} base{k} 0 dc {ideal(k, vrefn, vrefp):.6f}",
-                  f"bin{k} insrc{k} 0 v = v(base{k}) + v(direction)*v(ramp)",
-                  f"rin{k} insrc{k} in{k} {SOURCE_OHMS}",
-                  f"cin{k} in{k} 0 {WIRE_FF:.4f}f"]
-        lines += trim_sources(k, vdd)
-        trims = " ".join(f"tr{k}_{bit}" for bit in reversed(range(th.BITS)))
-        lines += [f"xcmp{k} in{k} tap{k} smp smpb clkc clkcb op{k} on{k} {trims} vdd 0 "
-                  f"{gen_levels.slice_cell(k)}",
-                  f"xlatch{k} op{k} on{k} t{k} tb{k} done{k} vdd 0 pf_srlatch",
-                  f".ic v(t{k})={state[0]} v(tb{k})={state[1]}",
-                  ""]
+                  f"bin{k} insrc{k} 0 v = v(base{k}) + v(direction)*v(ramp)"]
+        lines += slice_lines(k, vdd)
+        lines += [f".ic v(t{k})={state[0]} v(tb{k})={state[1]}", ""]
     lines += [".options method=trap reltol=1e-4 klu noinit noopiter", ".end", ""]
     return "\n".join(lines)
 
@@ -366,14 +369,8 @@ def memory_deck(header, netlist, vdd, vrefn, vrefp):
     for k in TAPS:
         low, high = ideal(k, vrefn, vrefp), levels[MEMORY_EXCURSION[k]]
         lines += [f"vin{k} insrc{k} 0 pwl(0 {low:.6f} 2.5n {low:.6f} 2.55n {high:.6f} "
-                  f"{back:g} {high:.6f} {back + 50e-12:g} {low:.6f})",
-                  f"rin{k} insrc{k} in{k} {SOURCE_OHMS}",
-                  f"cin{k} in{k} 0 {WIRE_FF:.4f}f"]
-        lines += trim_sources(k, vdd)
-        trims = " ".join(f"tr{k}_{bit}" for bit in reversed(range(th.BITS)))
-        lines += [f"xcmp{k} in{k} tap{k} smp smpb clkc clkcb op{k} on{k} {trims} vdd 0 "
-                  f"{gen_levels.slice_cell(k)}",
-                  f"xlatch{k} op{k} on{k} t{k} tb{k} done{k} vdd 0 pf_srlatch", ""]
+                  f"{back:g} {high:.6f} {back + 50e-12:g} {low:.6f})"]
+        lines += slice_lines(k, vdd) + [""]
     vectors = ["v(smp)", "v(clkc)"] + [f"v(xcmp{k}.{node})" for k in TAPS
                                        for node in ("xcore_hp", "xcore_hn", "dip")]
     lines += [".options method=gear reltol=1e-4 klu",
