@@ -11,7 +11,7 @@ on-macro slope tracker derives that direction from the last two codes.
 
 ## Block diagram
 
-``
+```
  VIN ─┬───────────┬──── ... ───┐
       │           │            │
     ┌─┴─┐       ┌─┴─┐        ┌─┴─┐   P/N    ┌─────────┐  T   ┌────────┐  Y   ┌─────┐  Z   ┌─────┐  B  ┌─────┐
@@ -22,7 +22,7 @@ on-macro slope tracker derives that direction from the last two codes.
 VREFN ┴────────────┴──── ... ───┴ VREFP          └──────────────► pf_evaltime ───────────────┘ EVAL, PRE
  CLK ──► pf_clkgen ──► SMP/SMPB (sampling), CLKC/CLKCB (evaluate) to 31 slices, CK to the register and the tracker
  TRIM[123:0] ──► 4 bits per comparator, static        RSTN ──► pf_tracker
-``
+```
 
 ## Pins
 
@@ -87,7 +87,7 @@ commit 6334ee9, in which the slope tracker drove DIR in every converter bench.
 
 The converter meets every binding transistor row at every corner with ramps and with the
 typical sine. It does not yet hold a fast input at the slow corners: the input switches' tracking
-and the sampling instant's spread along the ladder cost 3 to 9 dB near 0.4 fs, so the SNDR row
+and the sampling instant's spread along the ladder cost 6 to 9 dB near 0.4 fs, so the SNDR row
 (model, 28 dB) is met only up to about 45 MHz at ss_hot and 30 MHz at ss_cold (curve below), and
 the transistor sine at 99.6 MHz reads 3 and 5 LSB of worst code error there. A slow droop, the
 macro's purpose, is converted within 1 LSB at every corner (ramp).
