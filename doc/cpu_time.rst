@@ -462,3 +462,8 @@ locked rows, so the sine, whose row comes late, starts once the ramps, the trim 
 samples and the block benches have freed cores, and sets the end of the spec group. On a
 machine 1.4 times slower the same run would take about 105 minutes, inside the 120 allowed; on
 2 cores it would take at least 180 minutes, which is still open.
+
+A second clean-clone run at commit d7c25f2 (documents and one refactor of the model bench's deck
+writer, whose decks came out byte for byte the same) passed after 71.3 minutes and 347 minutes of
+CPU (user 20790 s, system 36 s), spec group 3774 s, faults 469 s, with every figure equal to the
+run at 6334ee9.
