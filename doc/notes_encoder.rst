@@ -15,7 +15,7 @@ is the same logic in Python.
    * - Cell
      - Function
    * - pf_srlatch
-     - OUTP OUTN in, T TB DONE out. Filter, NAND latch, DONE = a decision was made
+     - OUTP OUTN in, T TB DONE out. Filter, exclusive pass, driven latch with keeper, DONE = a decision was made
    * - pf_corr
      - Y[K] = X1·X3 + X4·(X1 + X5) + D·(X1 xor X4), K = 2 to 28
    * - pf_corr30
@@ -32,12 +32,100 @@ is the same logic in Python.
 SR latch
 --------
 
-Each set input of the latch is an inverter whose NMOS source is the other comparator output,
-so it pulls low only once OUTP and OUTN are an NMOS threshold apart. A pair that rises together
-or hangs near mid-rail leaves both set inputs high and the NAND latch holds the previous T.
-Two more NMOS devices (gate on one output, source on the other) pull T or TB straight into the
-losing output, so the reset edge does not wait for the other side. DONE is the NAND of the two
-set inputs.
+The comparator outputs reach the latch only through gates and through the sources of its filter
+and pass devices. Every drain behind those devices (SPB, SNB, SP, SN) is restored to the same
+level at each reset, so OUTP and OUTN carry the same load whatever T holds. The previous latch broke
+this with two direct-reset devices whose drains were T and TB, and a slice's threshold followed
+the latch's state (doc/failures/trim_latch_state.rst).
+
+Each set input (SPB, SNB) is an inverter whose NMOS source is the other comparator output, so it
+pulls low only once OUTP and OUTN are an NMOS threshold apart. Beside it, a PMOS pass from each
+output, gated by the other output, drives an active-high set (SP, SN) once the outputs are a
+PMOS threshold apart, and a small NMOS clears it at every reset. T is pulled up by SPB and down
+by SN, TB the other way round, so both edges of T are two stages from the comparator. A weak
+cross-coupled keeper holds T and TB through reset, when every driver is off. A pair that rises
+together or hangs near mid-rail leaves all four set nodes idle and the latch keeps the previous
+T. DONE is the NAND of SPB and SNB.
+
+The latch's own delay comes from the latch deck of sizing/sweep.py (inputs from inv_1, an inv_1
+on T, TB and DONE), run on the schematic from a scratch copy. sizing/delay.txt still holds the
+previous latch's 117 and 109 ps until make sizing is run again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Delay (ps)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_hot
+   * - OUTP rising to T rising
+     - 71.7
+     - 112.7
+     - 113.4
+     - 52.1
+   * - OUTN rising to T falling
+     - 72.8
+     - 114.0
+     - 115.4
+     - 52.0
+
+Both edges miss the 100 ps budget at ss by up to 15 ps (doc/failures/srlatch_delay.rst). The
+encoder rows still hold with it at ss_hot, where the bubble bench gives 60 of 60 cases,
+z_moves_after_eval = 0, z_eval_margin_ns = 0.396 and pre_eval_gap_ns = 0.3752 (run
+latch_bubble_ss_hot), and encdelay gives delay_ns = 1.0348, delay_first_ns = 1.0484,
+z_eval_margin_ns = 0.2232, union_codes = 0 and wrong_codes = 0 (run latch_encdelay). The encoder
+figures in Results below come from the previous latch, and the other corners were not rerun.
+
+The prevdec bench measures the tap-16 slice's threshold with its latch behind it, in four
+copies that share the clocks and each have their own ladder and input. The second sample after
+the start is measured in every copy. In the first sample a bench switch holds the losing output
+of copies 1 and 2 at VSS, so they decide high and low at the same input. Copies 3 and 4 have
+both outputs held, which makes the first-stage kick without a decision, and their latches start
+high and low from .ic. The input level is the same in both samples, so the tracking memory of a
+different previous input stays out of the figure. Each threshold comes from 11 steps of
+bisection over 50 mV either side of the tap, so it is known to 0.05 mV. The deck prints the four
+thresholds, the spread, and the difference of VIN and of the tap between copies 1 and 2 at the
+sampling instant, which is the kick residue on the shared nodes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - prevdec (schematic, mV from tap 16)
+     - tt
+     - ss_cold
+   * - previous decision high
+     - -0.317
+     - 27.319
+   * - previous decision low
+     - -0.317
+     - 27.368
+   * - no decision, latch high
+     - -0.317
+     - 27.368
+   * - no decision, latch low
+     - -0.317
+     - 27.368
+   * - spread_mv (limit 1.25)
+     - 0.000
+     - 0.049
+   * - tap_residue_mv
+     - -0.0001
+     - 0.0002
+   * - input_residue_mv
+     - 0.0003
+     - 0.0026
+
+These come from the runs prevdec_tt and prevdec_ss_cold, with the first, unsized pf_boot in the
+slice, so they will move when the switch is sized. The large offset at ss_cold (27 mV) belongs
+to that switch and does not enter the spread. The kick residue on the shared nodes is under
+0.01 mV at both corners, so it does not set the spread. The same bench with the previous latch in a
+scratch copy gave 1.270 mV at tt, all of it between the two latch states (-0.952 mV with the
+latch high, 0.317 mV with it low), so the bench sees the effect that the previous latch had. With
+the new latch and the earlier CMOS input switch in a scratch copy, ss_cold gave 0.049 mV. Not
+run: ss_hot and ff_hot, and the extracted slice.
 
 Correction and a·b̄ gates
 ------------------------
@@ -113,11 +201,8 @@ delay_ns = 1.0724 and z_eval_margin_ns = 0.1654, and at ff_hot delay_ns = 0.4794
 z_eval_margin_ns = 0.0353, both with union_codes = 0. The smallest margin there is a latch
 released at 1.95 ns that flips while its comparator resets.
 
-The SR latch's own delay, from the latch deck of sizing/sweep.py (inputs from inv_1, one inv_1
-on each output) run at the four corners on the schematic, is 117 ps rising and 109 ps falling
-at both ss_cold and ss_hot, over the 100 ps budget. At tt it is 73 and 69 ps. In the encdelay
-run at ss_hot the correction and a·b̄ gates take up to 0.53 ns from T to the last Z, over their
-0.4 ns budget.
+In the encdelay run at ss_hot the correction and a·b̄ gates take up to 0.53 ns from T to the
+last Z, over their 0.4 ns budget. The SR latch's own delay is given in its section above.
 
 With the planted fault tests/faults/corr_x3_x4_swapped.patch applied to a copy of the project,
 the bubble bench at tt reads 47 of 60, all misses odd tops with DIR = 1 read one code high. The
@@ -141,5 +226,7 @@ ff_hot flipped while its comparator reset and its Z settled only 12 ps before EV
 inverters raised that margin to 35 ps.
 
 The first SR latch took 335 ps at ss_hot, because the set path went through a PMOS pass device
-that needs a full threshold of split and then through both NOR gates. The set inputs are now
-differential inverters into a NAND latch, with a direct NMOS reset of each output.
+that needs a full threshold of split and then through both NOR gates. The second had
+differential set inputs into a NAND latch and a direct NMOS reset of each output, whose state
+loaded the comparator outputs (doc/failures/trim_latch_state.rst). The latch described above
+replaced it.

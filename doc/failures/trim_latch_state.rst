@@ -44,7 +44,13 @@ requests.
 Fix
 ---
 
-Not fixed. The bench could set every latch to a known state before each round and measure each
-threshold from both states, and pf_srlatch could be changed so that its state no longer loads the
-comparator outputs unequally. Either would change the trim figures, so both are open, and the
-trim_error row does not yet cover the latch's starting state.
+pf_srlatch no longer has a device with its drain on T or TB and its source on a comparator
+output. The outputs now reach only gates and the sources of the filter and of a PMOS pass whose
+drain is cleared at every reset, so both outputs carry the same load in either state
+(doc/notes_encoder.rst, SR latch). The prevdec bench measures the tap-16 slice's threshold from
+both latch states and after both previous decisions. With the previous latch it gave 1.270 mV
+between the two latch states at tt (scratch copy, schematic). With the new latch the four
+thresholds agree within one step of its search (0.05 mV) at tt and ss_cold.
+
+The trim bench has not been rerun with the new latch. Its figures, and the order of its rounds
+that they depend on, still come from the previous latch.
