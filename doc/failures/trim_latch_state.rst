@@ -50,7 +50,7 @@ drain is cleared at every reset, so both outputs carry the same load in either s
 (doc/notes_encoder.rst, SR latch). The prevdec bench measures the tap-16 slice's threshold from
 both latch states and after both previous decisions. With the previous latch it gave 1.270 mV
 between the two latch states at tt (scratch copy, schematic). With the new latch the four
-thresholds agree within one step of its search (0.05 mV) at tt and ss_cold.
+thresholds agree within one step of its search (0.05 mV) at every corner (schematic).
 
 The trim bench has not been rerun with the new latch. Its figures, and the order of its rounds
 that they depend on, still come from the previous latch.
