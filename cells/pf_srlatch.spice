@@ -30,8 +30,8 @@ XMbd TB SP VSS VSS sg13_lv_nmos w=0.8u l=0.13u $ as XMtd
 
 * keeper
 * Holds T through reset, while every driver is off. Each driver outpulls it by 3.5x or more.
-XMkp1 T TB VDD VDD sg13_lv_pmos w=0.15u l=0.26u $ 59 A/m at ss_cold, 9 uA against 107 uA of XMtu
-XMkn1 T TB VSS VSS sg13_lv_nmos w=0.15u l=0.26u $ 192 A/m, 29 uA against 152 uA of XMtd
+XMkp1 T TB VDD VDD sg13_lv_pmos w=0.15u l=0.26u $ 59 A/m at ss_cold, 9 uA against 152 uA of XMtd
+XMkn1 T TB VSS VSS sg13_lv_nmos w=0.15u l=0.26u $ 192 A/m, 29 uA against 107 uA of XMtu
 XMkp2 TB T VDD VDD sg13_lv_pmos w=0.15u l=0.26u $ as XMkp1
 XMkn2 TB T VSS VSS sg13_lv_nmos w=0.15u l=0.26u $ as XMkn1
 
