@@ -72,11 +72,14 @@ previous latch's 117 and 109 ps until make sizing is run again.
      - 52.0
 
 Both edges miss the 100 ps budget at ss by up to 15 ps (doc/failures/srlatch_delay.rst). The
-encoder rows still hold with it at ss_hot, where the bubble bench gives 60 of 60 cases,
-z_moves_after_eval = 0, z_eval_margin_ns = 0.396 and pre_eval_gap_ns = 0.3752 (run
-latch_bubble_ss_hot), and encdelay gives delay_ns = 1.0348, delay_first_ns = 1.0484,
-z_eval_margin_ns = 0.2232, union_codes = 0 and wrong_codes = 0 (run latch_encdelay). The encoder
-figures in Results below come from the previous latch, and the other corners were not rerun.
+encoder rows still hold with it. The bubble bench gives 60 of 60 cases and z_moves_after_eval =
+0 at every corner, with z_eval_margin_ns of 0.2336, 0.396, 0.4174 and 0.1346 and
+pre_eval_gap_ns of 0.4402, 0.3752, 0.4143 and 0.4109 at tt, ss_hot, ss_cold and ff_hot (runs
+latch_bubble_tt, latch_bubble_ss_hot, latch_bubble_ss_cold, latch_bubble_ff_hot). At ss_hot
+encdelay gives delay_ns = 1.0348, delay_first_ns = 1.0484, z_eval_margin_ns = 0.2232,
+union_codes = 0 and wrong_codes = 0 (run latch_encdelay), and at ff_hot delay_ns = 0.4916,
+z_eval_margin_ns = 0.0412 and union_codes = 0 (run latch_encdelay_ff_hot). The encoder figures
+in Results below come from the previous latch, and encdelay at tt and ss_cold was not rerun.
 
 The prevdec bench measures the tap-16 slice's threshold with its latch behind it, in four
 copies that share the clocks and each have their own ladder and input. The second sample after
