@@ -42,7 +42,7 @@ vclampb clampb 0 pwl(0 {vdd} 7.6n {vdd} 7.65n 0)
 
 .subckt prevdec_copy VDD VSS LEVEL CLAMPP CLAMPN CLK CLKB SMP SMPB TRHI TRLO IN TAP OUTP OUTN T TB
 rin LEVEL IN 3100
-cin IN VSS 2f
+cin IN VSS 9.5f
 vrefp refpsrc VSS {vrefp}
 vrefn refnsrc VSS {vrefn}
 rrefp refpsrc refp 10
@@ -135,7 +135,10 @@ while step < 11
 
   * second rise of CLK at the slices: the measured sample
   * Within 0.1 mV of the threshold the outputs are still splitting at the read (0.18 V at
-  * ss_cold), and the sign is already set. A split under 10 mV is counted as undecided.
+  * ss_cold), and the sign is already set. A split under 10 mV is counted as undecided while
+  * the bracket is still over 1 mV wide. Inside it the input sits so close to the threshold
+  * that a slice can still be metastable at the read (once at ss_cold), and the split's sign
+  * is taken, which moves the threshold by less than the bracket.
   meas tran tclk when v(clk)=$&half rise=2
   let read = tclk + 1.7e-9
   meas tran p1 find v(outp1) at=$&read
@@ -153,7 +156,8 @@ while step < 11
   let split[3] = p4 - n4
   let index = 0
   while index < 4
-    if abs(split[index]) < 0.01
+    let bracket = hi[index] - lo[index]
+    if abs(split[index]) < 0.01 & bracket > 1m
       let undecided = undecided + 1
     end
     if split[index] > 0

@@ -1,4 +1,4 @@
-pemroflash front end, shared nodes and hold nodes after a full-scale falling step
+pemroflash front end, shared nodes and hold nodes after full-scale steps both ways
 .include $ROOT/netlist/pf_frontend.spice
 
 .param period=4n
@@ -13,13 +13,14 @@ rrefp refp vrefp 10
 rrefn refn vrefn 10
 
 * VIN through the converter's 100 ohm source
-* VIN starts at tap 1 and rises to full scale once the first sample is held. It falls back
-* at the CLK pin's falling edge before the fourth conversion, while the comparators still
-* evaluate, so the hold nodes meet the whole step when tracking starts.
-vsig sig 0 pwl(0 {vlow} 2.5n {vlow} 2.55n {vhigh} {1n+2.5*period} {vhigh} {1n+2.5*period+50p} {vlow})
+* Each step comes at the CLK pin's falling edge, while the comparators still evaluate, so the
+* hold nodes meet the whole step when tracking starts. VIN rises to full scale before the second
+* conversion and falls back to tap 1 before the fourth.
+vsig sig 0 pwl(0 {vlow} {1n+period} {vlow} {1n+period+50p} {vhigh} {1n+3*period} {vhigh} {1n+3*period+50p} {vlow})
 rvin sig vin 100
 
-vclock clkin 0 pulse(0 {vdd} 1n 50p 50p {period/2-50p} {period})
+* from hold, so that every sample follows a whole track half
+vclock clkin 0 pulse({vdd} 0 1n 50p 50p {period/2-50p} {period})
 xclock clk clkin vddb 0 sg13g2_buf_4
 xhigh high vddb 0 sg13g2_tiehi
 xlow low vddb 0 sg13g2_tielo
@@ -72,121 +73,243 @@ xlatch30 p30 n30 t30 tb30 done30 vdd 0 pf_srlatch
 xlatch31 p31 n31 t31 tb31 done31 vdd 0 pf_srlatch
 
 .options method=gear reltol=1e-4 klu
-.tran 10p {1n+3*period+1.2n}
+.tran 10p {1n+5*period} uic
 
-* The settled value of a node is its value at the first sampling edge. The operating point
-* is taken with CLK low, which is the track phase held from the start, and VIN sits at tap 1
-* as it does after the step, so that edge samples the same level with nothing left to
-* settle. The measured edge is the fourth, after two conversions at full scale and the step.
-* Both are read where the SMP line crosses half the supply on its fall.
+* The transient starts from zero (uic) with CLK high, since the bootstrap capacitors and hold
+* nodes have no DC solution in hold, and the first conversion only brings every node up.
+* Five samples: tap 1, full scale twice, tap 1 twice. A stepped sample is read against the next
+* one at the same level, which has had a whole conversion at that level before it, so that the
+* difference is what the step left behind. Both are read where SMP crosses half the supply on
+* its fall, and again where it starts to fall (90%), before the switches' own charge moves the
+* nodes.
 .control
 save v(vin) v(xfront.smp) v(xfront.tap1) v(xfront.tap16) v(xfront.tap31)
 + v(xfront.xcmp1.xcore_hp) v(xfront.xcmp16.xcore_hp) v(xfront.xcmp31.xcore_hp)
 + v(xfront.xcmp1.xcore_hn) v(xfront.xcmp16.xcore_hn) v(xfront.xcmp31.xcore_hn)
 run
 let half = @vdd[dc]/2
-meas tran settled_at when v(xfront.smp)=$&half fall=1
-meas tran sampled_at when v(xfront.smp)=$&half fall=1 td=13n
 let start = 0.9*@vdd[dc]
-meas tran settled_early_at when v(xfront.smp)=$&start fall=1
-meas tran sampled_early_at when v(xfront.smp)=$&start fall=1 td=13n
-if settled_at > 2.5n
-  echo "error: no sampling edge before VIN leaves tap 1"
+meas tran rise_at when v(xfront.smp)=$&half fall=1 from=7n
+meas tran high_at when v(xfront.smp)=$&half fall=1 from=11n
+meas tran fall_at when v(xfront.smp)=$&half fall=1 from=15n
+meas tran low_at when v(xfront.smp)=$&half fall=1 from=19n
+meas tran rise_early_at when v(xfront.smp)=$&start fall=1 from=7n
+meas tran high_early_at when v(xfront.smp)=$&start fall=1 from=11n
+meas tran fall_early_at when v(xfront.smp)=$&start fall=1 from=15n
+meas tran low_early_at when v(xfront.smp)=$&start fall=1 from=19n
+if low_at > 20.5e-9
+  echo "error: no fifth sampling edge within a conversion of the CLK pin's rise"
   quit 1
 end
 
 * distance from settled, mV (hold: HP on VIN's side, holdn: HN on the tap's)
-meas tran vin_settled find v(vin) at=$&settled_at
-meas tran vin_sampled find v(vin) at=$&sampled_at
-let vin_mv = (vin_sampled - vin_settled)*1e3
-meas tran tap1_settled find v(xfront.tap1) at=$&settled_at
-meas tran tap1_sampled find v(xfront.tap1) at=$&sampled_at
-let tap1_mv = (tap1_sampled - tap1_settled)*1e3
-meas tran tap16_settled find v(xfront.tap16) at=$&settled_at
-meas tran tap16_sampled find v(xfront.tap16) at=$&sampled_at
-let tap16_mv = (tap16_sampled - tap16_settled)*1e3
-meas tran tap31_settled find v(xfront.tap31) at=$&settled_at
-meas tran tap31_sampled find v(xfront.tap31) at=$&sampled_at
-let tap31_mv = (tap31_sampled - tap31_settled)*1e3
-meas tran hold1_settled find v(xfront.xcmp1.xcore_hp) at=$&settled_at
-meas tran hold1_sampled find v(xfront.xcmp1.xcore_hp) at=$&sampled_at
-let hold1_mv = (hold1_sampled - hold1_settled)*1e3
-meas tran hold16_settled find v(xfront.xcmp16.xcore_hp) at=$&settled_at
-meas tran hold16_sampled find v(xfront.xcmp16.xcore_hp) at=$&sampled_at
-let hold16_mv = (hold16_sampled - hold16_settled)*1e3
-meas tran hold31_settled find v(xfront.xcmp31.xcore_hp) at=$&settled_at
-meas tran hold31_sampled find v(xfront.xcmp31.xcore_hp) at=$&sampled_at
-let hold31_mv = (hold31_sampled - hold31_settled)*1e3
-meas tran holdn1_settled find v(xfront.xcmp1.xcore_hn) at=$&settled_at
-meas tran holdn1_sampled find v(xfront.xcmp1.xcore_hn) at=$&sampled_at
-let holdn1_mv = (holdn1_sampled - holdn1_settled)*1e3
-meas tran holdn16_settled find v(xfront.xcmp16.xcore_hn) at=$&settled_at
-meas tran holdn16_sampled find v(xfront.xcmp16.xcore_hn) at=$&sampled_at
-let holdn16_mv = (holdn16_sampled - holdn16_settled)*1e3
-meas tran holdn31_settled find v(xfront.xcmp31.xcore_hn) at=$&settled_at
-meas tran holdn31_sampled find v(xfront.xcmp31.xcore_hn) at=$&sampled_at
-let holdn31_mv = (holdn31_sampled - holdn31_settled)*1e3
-let worst_mv = max(abs(vin_mv), max(abs(tap1_mv), max(abs(tap16_mv), max(abs(tap31_mv),
-+ max(abs(hold1_mv), max(abs(hold16_mv), max(abs(hold31_mv),
-+ max(abs(holdn1_mv), max(abs(holdn16_mv), abs(holdn31_mv))))))))))
+let worst_mv = 0
+let worst_early_mv = 0
+meas tran vin_rise_a find v(vin) at=$&rise_at
+meas tran vin_rise_b find v(vin) at=$&high_at
+let vin_rise_mv = (vin_rise_a - vin_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(vin_rise_mv))
+meas tran vin_rise_early_a find v(vin) at=$&rise_early_at
+meas tran vin_rise_early_b find v(vin) at=$&high_early_at
+let vin_rise_early_mv = (vin_rise_early_a - vin_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(vin_rise_early_mv))
+meas tran vin_fall_a find v(vin) at=$&fall_at
+meas tran vin_fall_b find v(vin) at=$&low_at
+let vin_fall_mv = (vin_fall_a - vin_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(vin_fall_mv))
+meas tran vin_fall_early_a find v(vin) at=$&fall_early_at
+meas tran vin_fall_early_b find v(vin) at=$&low_early_at
+let vin_fall_early_mv = (vin_fall_early_a - vin_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(vin_fall_early_mv))
+meas tran tap1_rise_a find v(xfront.tap1) at=$&rise_at
+meas tran tap1_rise_b find v(xfront.tap1) at=$&high_at
+let tap1_rise_mv = (tap1_rise_a - tap1_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(tap1_rise_mv))
+meas tran tap1_rise_early_a find v(xfront.tap1) at=$&rise_early_at
+meas tran tap1_rise_early_b find v(xfront.tap1) at=$&high_early_at
+let tap1_rise_early_mv = (tap1_rise_early_a - tap1_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(tap1_rise_early_mv))
+meas tran tap1_fall_a find v(xfront.tap1) at=$&fall_at
+meas tran tap1_fall_b find v(xfront.tap1) at=$&low_at
+let tap1_fall_mv = (tap1_fall_a - tap1_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(tap1_fall_mv))
+meas tran tap1_fall_early_a find v(xfront.tap1) at=$&fall_early_at
+meas tran tap1_fall_early_b find v(xfront.tap1) at=$&low_early_at
+let tap1_fall_early_mv = (tap1_fall_early_a - tap1_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(tap1_fall_early_mv))
+meas tran tap16_rise_a find v(xfront.tap16) at=$&rise_at
+meas tran tap16_rise_b find v(xfront.tap16) at=$&high_at
+let tap16_rise_mv = (tap16_rise_a - tap16_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(tap16_rise_mv))
+meas tran tap16_rise_early_a find v(xfront.tap16) at=$&rise_early_at
+meas tran tap16_rise_early_b find v(xfront.tap16) at=$&high_early_at
+let tap16_rise_early_mv = (tap16_rise_early_a - tap16_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(tap16_rise_early_mv))
+meas tran tap16_fall_a find v(xfront.tap16) at=$&fall_at
+meas tran tap16_fall_b find v(xfront.tap16) at=$&low_at
+let tap16_fall_mv = (tap16_fall_a - tap16_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(tap16_fall_mv))
+meas tran tap16_fall_early_a find v(xfront.tap16) at=$&fall_early_at
+meas tran tap16_fall_early_b find v(xfront.tap16) at=$&low_early_at
+let tap16_fall_early_mv = (tap16_fall_early_a - tap16_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(tap16_fall_early_mv))
+meas tran tap31_rise_a find v(xfront.tap31) at=$&rise_at
+meas tran tap31_rise_b find v(xfront.tap31) at=$&high_at
+let tap31_rise_mv = (tap31_rise_a - tap31_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(tap31_rise_mv))
+meas tran tap31_rise_early_a find v(xfront.tap31) at=$&rise_early_at
+meas tran tap31_rise_early_b find v(xfront.tap31) at=$&high_early_at
+let tap31_rise_early_mv = (tap31_rise_early_a - tap31_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(tap31_rise_early_mv))
+meas tran tap31_fall_a find v(xfront.tap31) at=$&fall_at
+meas tran tap31_fall_b find v(xfront.tap31) at=$&low_at
+let tap31_fall_mv = (tap31_fall_a - tap31_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(tap31_fall_mv))
+meas tran tap31_fall_early_a find v(xfront.tap31) at=$&fall_early_at
+meas tran tap31_fall_early_b find v(xfront.tap31) at=$&low_early_at
+let tap31_fall_early_mv = (tap31_fall_early_a - tap31_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(tap31_fall_early_mv))
+meas tran hold1_rise_a find v(xfront.xcmp1.xcore_hp) at=$&rise_at
+meas tran hold1_rise_b find v(xfront.xcmp1.xcore_hp) at=$&high_at
+let hold1_rise_mv = (hold1_rise_a - hold1_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(hold1_rise_mv))
+meas tran hold1_rise_early_a find v(xfront.xcmp1.xcore_hp) at=$&rise_early_at
+meas tran hold1_rise_early_b find v(xfront.xcmp1.xcore_hp) at=$&high_early_at
+let hold1_rise_early_mv = (hold1_rise_early_a - hold1_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(hold1_rise_early_mv))
+meas tran hold1_fall_a find v(xfront.xcmp1.xcore_hp) at=$&fall_at
+meas tran hold1_fall_b find v(xfront.xcmp1.xcore_hp) at=$&low_at
+let hold1_fall_mv = (hold1_fall_a - hold1_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(hold1_fall_mv))
+meas tran hold1_fall_early_a find v(xfront.xcmp1.xcore_hp) at=$&fall_early_at
+meas tran hold1_fall_early_b find v(xfront.xcmp1.xcore_hp) at=$&low_early_at
+let hold1_fall_early_mv = (hold1_fall_early_a - hold1_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(hold1_fall_early_mv))
+meas tran hold16_rise_a find v(xfront.xcmp16.xcore_hp) at=$&rise_at
+meas tran hold16_rise_b find v(xfront.xcmp16.xcore_hp) at=$&high_at
+let hold16_rise_mv = (hold16_rise_a - hold16_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(hold16_rise_mv))
+meas tran hold16_rise_early_a find v(xfront.xcmp16.xcore_hp) at=$&rise_early_at
+meas tran hold16_rise_early_b find v(xfront.xcmp16.xcore_hp) at=$&high_early_at
+let hold16_rise_early_mv = (hold16_rise_early_a - hold16_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(hold16_rise_early_mv))
+meas tran hold16_fall_a find v(xfront.xcmp16.xcore_hp) at=$&fall_at
+meas tran hold16_fall_b find v(xfront.xcmp16.xcore_hp) at=$&low_at
+let hold16_fall_mv = (hold16_fall_a - hold16_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(hold16_fall_mv))
+meas tran hold16_fall_early_a find v(xfront.xcmp16.xcore_hp) at=$&fall_early_at
+meas tran hold16_fall_early_b find v(xfront.xcmp16.xcore_hp) at=$&low_early_at
+let hold16_fall_early_mv = (hold16_fall_early_a - hold16_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(hold16_fall_early_mv))
+meas tran hold31_rise_a find v(xfront.xcmp31.xcore_hp) at=$&rise_at
+meas tran hold31_rise_b find v(xfront.xcmp31.xcore_hp) at=$&high_at
+let hold31_rise_mv = (hold31_rise_a - hold31_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(hold31_rise_mv))
+meas tran hold31_rise_early_a find v(xfront.xcmp31.xcore_hp) at=$&rise_early_at
+meas tran hold31_rise_early_b find v(xfront.xcmp31.xcore_hp) at=$&high_early_at
+let hold31_rise_early_mv = (hold31_rise_early_a - hold31_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(hold31_rise_early_mv))
+meas tran hold31_fall_a find v(xfront.xcmp31.xcore_hp) at=$&fall_at
+meas tran hold31_fall_b find v(xfront.xcmp31.xcore_hp) at=$&low_at
+let hold31_fall_mv = (hold31_fall_a - hold31_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(hold31_fall_mv))
+meas tran hold31_fall_early_a find v(xfront.xcmp31.xcore_hp) at=$&fall_early_at
+meas tran hold31_fall_early_b find v(xfront.xcmp31.xcore_hp) at=$&low_early_at
+let hold31_fall_early_mv = (hold31_fall_early_a - hold31_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(hold31_fall_early_mv))
+meas tran holdn1_rise_a find v(xfront.xcmp1.xcore_hn) at=$&rise_at
+meas tran holdn1_rise_b find v(xfront.xcmp1.xcore_hn) at=$&high_at
+let holdn1_rise_mv = (holdn1_rise_a - holdn1_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(holdn1_rise_mv))
+meas tran holdn1_rise_early_a find v(xfront.xcmp1.xcore_hn) at=$&rise_early_at
+meas tran holdn1_rise_early_b find v(xfront.xcmp1.xcore_hn) at=$&high_early_at
+let holdn1_rise_early_mv = (holdn1_rise_early_a - holdn1_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(holdn1_rise_early_mv))
+meas tran holdn1_fall_a find v(xfront.xcmp1.xcore_hn) at=$&fall_at
+meas tran holdn1_fall_b find v(xfront.xcmp1.xcore_hn) at=$&low_at
+let holdn1_fall_mv = (holdn1_fall_a - holdn1_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(holdn1_fall_mv))
+meas tran holdn1_fall_early_a find v(xfront.xcmp1.xcore_hn) at=$&fall_early_at
+meas tran holdn1_fall_early_b find v(xfront.xcmp1.xcore_hn) at=$&low_early_at
+let holdn1_fall_early_mv = (holdn1_fall_early_a - holdn1_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(holdn1_fall_early_mv))
+meas tran holdn16_rise_a find v(xfront.xcmp16.xcore_hn) at=$&rise_at
+meas tran holdn16_rise_b find v(xfront.xcmp16.xcore_hn) at=$&high_at
+let holdn16_rise_mv = (holdn16_rise_a - holdn16_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(holdn16_rise_mv))
+meas tran holdn16_rise_early_a find v(xfront.xcmp16.xcore_hn) at=$&rise_early_at
+meas tran holdn16_rise_early_b find v(xfront.xcmp16.xcore_hn) at=$&high_early_at
+let holdn16_rise_early_mv = (holdn16_rise_early_a - holdn16_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(holdn16_rise_early_mv))
+meas tran holdn16_fall_a find v(xfront.xcmp16.xcore_hn) at=$&fall_at
+meas tran holdn16_fall_b find v(xfront.xcmp16.xcore_hn) at=$&low_at
+let holdn16_fall_mv = (holdn16_fall_a - holdn16_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(holdn16_fall_mv))
+meas tran holdn16_fall_early_a find v(xfront.xcmp16.xcore_hn) at=$&fall_early_at
+meas tran holdn16_fall_early_b find v(xfront.xcmp16.xcore_hn) at=$&low_early_at
+let holdn16_fall_early_mv = (holdn16_fall_early_a - holdn16_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(holdn16_fall_early_mv))
+meas tran holdn31_rise_a find v(xfront.xcmp31.xcore_hn) at=$&rise_at
+meas tran holdn31_rise_b find v(xfront.xcmp31.xcore_hn) at=$&high_at
+let holdn31_rise_mv = (holdn31_rise_a - holdn31_rise_b)*1e3
+let worst_mv = max(worst_mv, abs(holdn31_rise_mv))
+meas tran holdn31_rise_early_a find v(xfront.xcmp31.xcore_hn) at=$&rise_early_at
+meas tran holdn31_rise_early_b find v(xfront.xcmp31.xcore_hn) at=$&high_early_at
+let holdn31_rise_early_mv = (holdn31_rise_early_a - holdn31_rise_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(holdn31_rise_early_mv))
+meas tran holdn31_fall_a find v(xfront.xcmp31.xcore_hn) at=$&fall_at
+meas tran holdn31_fall_b find v(xfront.xcmp31.xcore_hn) at=$&low_at
+let holdn31_fall_mv = (holdn31_fall_a - holdn31_fall_b)*1e3
+let worst_mv = max(worst_mv, abs(holdn31_fall_mv))
+meas tran holdn31_fall_early_a find v(xfront.xcmp31.xcore_hn) at=$&fall_early_at
+meas tran holdn31_fall_early_b find v(xfront.xcmp31.xcore_hn) at=$&low_early_at
+let holdn31_fall_early_mv = (holdn31_fall_early_a - holdn31_fall_early_b)*1e3
+let worst_early_mv = max(worst_early_mv, abs(holdn31_fall_early_mv))
 
-* the same where SMP starts to fall (90%), before the switches' own charge moves the nodes
-meas tran vin_settled_early find v(vin) at=$&settled_early_at
-meas tran vin_sampled_early find v(vin) at=$&sampled_early_at
-let vin_early_mv = (vin_sampled_early - vin_settled_early)*1e3
-meas tran tap1_settled_early find v(xfront.tap1) at=$&settled_early_at
-meas tran tap1_sampled_early find v(xfront.tap1) at=$&sampled_early_at
-let tap1_early_mv = (tap1_sampled_early - tap1_settled_early)*1e3
-meas tran tap16_settled_early find v(xfront.tap16) at=$&settled_early_at
-meas tran tap16_sampled_early find v(xfront.tap16) at=$&sampled_early_at
-let tap16_early_mv = (tap16_sampled_early - tap16_settled_early)*1e3
-meas tran tap31_settled_early find v(xfront.tap31) at=$&settled_early_at
-meas tran tap31_sampled_early find v(xfront.tap31) at=$&sampled_early_at
-let tap31_early_mv = (tap31_sampled_early - tap31_settled_early)*1e3
-meas tran hold1_settled_early find v(xfront.xcmp1.xcore_hp) at=$&settled_early_at
-meas tran hold1_sampled_early find v(xfront.xcmp1.xcore_hp) at=$&sampled_early_at
-let hold1_early_mv = (hold1_sampled_early - hold1_settled_early)*1e3
-meas tran hold16_settled_early find v(xfront.xcmp16.xcore_hp) at=$&settled_early_at
-meas tran hold16_sampled_early find v(xfront.xcmp16.xcore_hp) at=$&sampled_early_at
-let hold16_early_mv = (hold16_sampled_early - hold16_settled_early)*1e3
-meas tran hold31_settled_early find v(xfront.xcmp31.xcore_hp) at=$&settled_early_at
-meas tran hold31_sampled_early find v(xfront.xcmp31.xcore_hp) at=$&sampled_early_at
-let hold31_early_mv = (hold31_sampled_early - hold31_settled_early)*1e3
-meas tran holdn1_settled_early find v(xfront.xcmp1.xcore_hn) at=$&settled_early_at
-meas tran holdn1_sampled_early find v(xfront.xcmp1.xcore_hn) at=$&sampled_early_at
-let holdn1_early_mv = (holdn1_sampled_early - holdn1_settled_early)*1e3
-meas tran holdn16_settled_early find v(xfront.xcmp16.xcore_hn) at=$&settled_early_at
-meas tran holdn16_sampled_early find v(xfront.xcmp16.xcore_hn) at=$&sampled_early_at
-let holdn16_early_mv = (holdn16_sampled_early - holdn16_settled_early)*1e3
-meas tran holdn31_settled_early find v(xfront.xcmp31.xcore_hn) at=$&settled_early_at
-meas tran holdn31_sampled_early find v(xfront.xcmp31.xcore_hn) at=$&sampled_early_at
-let holdn31_early_mv = (holdn31_sampled_early - holdn31_settled_early)*1e3
-let worst_early_mv = max(abs(vin_early_mv), max(abs(tap1_early_mv), max(abs(tap16_early_mv), max(abs(tap31_early_mv),
-+ max(abs(hold1_early_mv), max(abs(hold16_early_mv), max(abs(hold31_early_mv),
-+ max(abs(holdn1_early_mv), max(abs(holdn16_early_mv), abs(holdn31_early_mv))))))))))
-let sampled_ps = (sampled_at - 13n)*1e12
-
-echo "vin_mv = $&vin_mv"
-echo "tap1_mv = $&tap1_mv"
-echo "tap16_mv = $&tap16_mv"
-echo "tap31_mv = $&tap31_mv"
-echo "hold1_mv = $&hold1_mv"
-echo "hold16_mv = $&hold16_mv"
-echo "hold31_mv = $&hold31_mv"
-echo "holdn1_mv = $&holdn1_mv"
-echo "holdn16_mv = $&holdn16_mv"
-echo "holdn31_mv = $&holdn31_mv"
-echo "sampled_ps = $&sampled_ps"
-echo "vin_early_mv = $&vin_early_mv"
-echo "tap1_early_mv = $&tap1_early_mv"
-echo "tap16_early_mv = $&tap16_early_mv"
-echo "tap31_early_mv = $&tap31_early_mv"
-echo "hold1_early_mv = $&hold1_early_mv"
-echo "hold16_early_mv = $&hold16_early_mv"
-echo "hold31_early_mv = $&hold31_early_mv"
-echo "holdn1_early_mv = $&holdn1_early_mv"
-echo "holdn16_early_mv = $&holdn16_early_mv"
-echo "holdn31_early_mv = $&holdn31_early_mv"
+let rise_ps = (rise_at - 7e-9)*1e12
+let fall_ps = (fall_at - 15e-9)*1e12
+echo "vin_rise_mv = $&vin_rise_mv"
+echo "vin_fall_mv = $&vin_fall_mv"
+echo "tap1_rise_mv = $&tap1_rise_mv"
+echo "tap1_fall_mv = $&tap1_fall_mv"
+echo "tap16_rise_mv = $&tap16_rise_mv"
+echo "tap16_fall_mv = $&tap16_fall_mv"
+echo "tap31_rise_mv = $&tap31_rise_mv"
+echo "tap31_fall_mv = $&tap31_fall_mv"
+echo "hold1_rise_mv = $&hold1_rise_mv"
+echo "hold1_fall_mv = $&hold1_fall_mv"
+echo "hold16_rise_mv = $&hold16_rise_mv"
+echo "hold16_fall_mv = $&hold16_fall_mv"
+echo "hold31_rise_mv = $&hold31_rise_mv"
+echo "hold31_fall_mv = $&hold31_fall_mv"
+echo "holdn1_rise_mv = $&holdn1_rise_mv"
+echo "holdn1_fall_mv = $&holdn1_fall_mv"
+echo "holdn16_rise_mv = $&holdn16_rise_mv"
+echo "holdn16_fall_mv = $&holdn16_fall_mv"
+echo "holdn31_rise_mv = $&holdn31_rise_mv"
+echo "holdn31_fall_mv = $&holdn31_fall_mv"
+echo "vin_rise_early_mv = $&vin_rise_early_mv"
+echo "vin_fall_early_mv = $&vin_fall_early_mv"
+echo "tap1_rise_early_mv = $&tap1_rise_early_mv"
+echo "tap1_fall_early_mv = $&tap1_fall_early_mv"
+echo "tap16_rise_early_mv = $&tap16_rise_early_mv"
+echo "tap16_fall_early_mv = $&tap16_fall_early_mv"
+echo "tap31_rise_early_mv = $&tap31_rise_early_mv"
+echo "tap31_fall_early_mv = $&tap31_fall_early_mv"
+echo "hold1_rise_early_mv = $&hold1_rise_early_mv"
+echo "hold1_fall_early_mv = $&hold1_fall_early_mv"
+echo "hold16_rise_early_mv = $&hold16_rise_early_mv"
+echo "hold16_fall_early_mv = $&hold16_fall_early_mv"
+echo "hold31_rise_early_mv = $&hold31_rise_early_mv"
+echo "hold31_fall_early_mv = $&hold31_fall_early_mv"
+echo "holdn1_rise_early_mv = $&holdn1_rise_early_mv"
+echo "holdn1_fall_early_mv = $&holdn1_fall_early_mv"
+echo "holdn16_rise_early_mv = $&holdn16_rise_early_mv"
+echo "holdn16_fall_early_mv = $&holdn16_fall_early_mv"
+echo "holdn31_rise_early_mv = $&holdn31_rise_early_mv"
+echo "holdn31_fall_early_mv = $&holdn31_fall_early_mv"
+echo "rise_sampled_ps = $&rise_ps"
+echo "fall_sampled_ps = $&fall_ps"
 echo "worst_early_mv = $&worst_early_mv"
 echo "worst_mv = $&worst_mv"
 quit

@@ -322,9 +322,13 @@ are open here and their rows stand on the pending list.
      - frontend_settled at every corner for steps both ways, the aperture spread as a CI row,
        the switch's resistance at every corner, the transistor sine at ss_hot and ss_cold
        against the model.
-     - Open. The model now reads the aperture and tracking of the present switch at the slow
-       corners (doc/notes_model.rst), and the pending rows frontend and frontend_settled hold
-       the figures.
+     - Open. frontend_settled now reads steps both ways, and the aperture spread is the CI row
+       aperture_spread (taps 1, 16 and 31), both on the pending list with the CMOS switch's
+       figures. A bootstrapped switch (pf_boot) sized on the schematic meets 2 kohm at every
+       corner but is not yet in the converter: drawn at a 15 um pitch, the whole converter's
+       16-conversion ramp read 4 and 8 LSB at tt and ss_cold, because the drawn slice loads the
+       sampling clocks with about 1 pF a spine and the bootstrap nodes with wiring its sizes
+       ignore (pending row frontend).
    * - DR15
      - A bootstrapped NMOS on VIN's side against a CMOS switch on the tap's side leaves about
        1.1 fC more on VIN's hold node, so thresholds rise 15 to 23 mV.
@@ -332,7 +336,8 @@ are open here and their rows stand on the pending list.
      - The same switch and bootstrap on both inputs.
      - A CI row on the untrimmed thresholds of taps 1, 16 and 31 with nominal devices (within
        6 mV).
-     - Open, with the front end.
+     - Open, with the front end. The row offset_midscale runs on the aperture bench at every
+       corner; with the CMOS switches on both inputs it reads 1.9 mV at ss_hot.
    * - DR16
      - The tap side restores its hold node after the kick through the same weak switch, so the
        kick residue follows the previous decision by 3.2 to 5.3 mV at ss.
@@ -340,7 +345,10 @@ are open here and their rows stand on the pending list.
      - The symmetric switch of DR15, and the ladder's slowest mode inside the shared-nodes
        budget.
      - A CI row on a slice's threshold after a high and a low previous decision (1.25 mV).
-     - Open, with the front end. The model takes the present shift from its own block run.
+     - The row prevdec (benches/prevdec.sp) is met with the CMOS switches and the new
+       pf_srlatch: 0.05, 0.20, 0.15 and 0 mV at tt, ss_hot, ss_cold and ff_hot on the extracted
+       tap-16 slice. The tap and VIN residues of the kick differ by under 0.003 mV between the
+       two previous decisions.
    * - DR17
      - 31 bootstraps lifting from VIN draw about 0.2 pC at the start of every track half.
      - breaks the source-impedance budget at ss_hot
@@ -361,14 +369,20 @@ are open here and their rows stand on the pending list.
      - A slice pitch of at most 15 um, and every net along the column as 31 R-C segments fed
        at the middle.
      - The aperture bench reads the middle slice as well as the ends.
-     - Open, with the redrawn slice.
+     - Partly done. netlist/gen_levels.py writes VIN, SMP, SMPB, CLKC and CLKCB as 31 R-C
+       segments fed at the middle, at the present drawing's pitch of 44.9 um (TopMetal2 spines),
+       and the aperture bench reads tap 16 as well as the ends. The 15 um slice is drawn with
+       the bootstrapped switches and is not yet in the converter.
    * - DR20
      - pf_srlatch's direct-reset devices have their sources on the comparator outputs, so a
        threshold follows the latch's starting state by 2.0 to 2.7 mV.
      - breaks the previous-decision budget
      - No device of pf_srlatch with a source or drain on a comparator output.
      - The previous-decision row of DR16, from both latch states.
-     - Open, on the pending list (srlatch_state).
+     - Fixed. pf_srlatch has no device with a source or drain on a comparator output but the
+       kept exclusion filter and a PMOS pass whose drains are restored at every reset, and the
+       row prevdec is met at every corner. The latch takes 113 to 115 ps at ss against 100 ps
+       (doc/failures/srlatch_delay.rst).
    * - DR21
      - The pending row trim_label called signoff's "on the schematic" label on the trim figures
        a fault of the tool, but the trim bench holds the ladder, the clock generator and the

@@ -28,3 +28,13 @@ frontend_settled row covers. The first sample at the searched level plus 8 mV al
 at ss_cold, so that copy's latch was in the wrong state. The deck now keeps one input level for
 both samples and forces the first decision with a bench switch that holds the losing output at
 VSS. The same switch on both outputs gives the copies without a decision.
+
+Metastable read at the end of the search
+----------------------------------------
+
+With the column's 9.5 fF on each input share, the ss_cold run stopped with one undecided read:
+in one of the last bisection steps the input sat within 0.05 mV of the threshold and the
+outputs had split by under 10 mV when the deck read them, 1.7 ns after CLK. The deck now counts
+an undecided read as a failure only while the bracket is wider than 1 mV, and takes the split's
+sign inside it, which moves the threshold by less than the bracket. The figure at ss_cold is
+0.146 mV.
