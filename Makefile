@@ -93,7 +93,7 @@ sizing: requirements
 	$(PYTHON) sizing/sweep.py
 
 # comparator aperture delay at taps 1, 16 and 31, both slow corners
-aperture:
+aperture: layout
 	for corner in ss_hot ss_cold; do \
 	    signoff sim $(SWEEPS) aperture --corner $$corner --out build/aperture_$$corner || exit 1; \
 	done
@@ -137,7 +137,7 @@ power-blocks: requirements tools netlists
 	    doc/datasheet_power.png
 
 # on-resistance of the slice's input switch over the input range, every corner
-switchres:
+switchres: layout
 	for corner in ss_cold tt ss_hot ff_hot; do \
 	    signoff sim $(SWEEPS) switchres --corner $$corner --out build/switchres_$$corner || exit 1; \
 	done
@@ -163,13 +163,13 @@ SOURCES := 50 200
 
 frontend-check: $(CORNERS:%=frontend-check-%)
 
-frontend-check-%: netlists
+frontend-check-%: netlists layout
 	signoff sim $(SWEEPS) frontend_check --corner $* --out build/frontend_check_$*
 
 # the same at tt with VIN through 50 and 200 ohm; the 100 ohm run is frontend-check-tt
 frontend-source: $(SOURCES:%=frontend-source-%)
 
-frontend-source-%: netlists
+frontend-source-%: netlists layout
 	signoff sim $(SWEEPS) frontend_check --corner tt --at rsource=$* --out build/frontend_source_$*
 
 # untrimmed thresholds of the slice benches (trim bench, nominal devices, code 1000)
@@ -202,7 +202,7 @@ crossings: $(CROSSING_RUNS)
 	cat $(foreach run,$(CROSSING_RUNS),$(dir $(run))spec/values.csv) > build/crossings/values.csv
 	cat build/crossings/values.csv
 
-build/crossings/%/done: | netlists
+build/crossings/%/done: | netlists layout
 	mkdir -p build/crossings
 	signoff sim $(CROSSINGS) $(firstword $(subst _, ,$*)) --corner $(patsubst $(firstword $(subst _, ,$*))_%,%,$*) \
 	    --out $(dir $@) > build/crossings/$*.log 2>&1 || { cat build/crossings/$*.log; exit 1; }
