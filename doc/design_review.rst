@@ -324,11 +324,12 @@ are open here and their rows stand on the pending list.
        against the model.
      - Open. frontend_settled now reads steps both ways, and the aperture spread is the CI row
        aperture_spread (taps 1, 16 and 31), both on the pending list with the CMOS switch's
-       figures. A bootstrapped switch (pf_boot) sized on the schematic meets 2 kohm at every
-       corner but is not yet in the converter: drawn at a 15 um pitch, the whole converter's
-       16-conversion ramp read 4 and 8 LSB at tt and ss_cold, because the drawn slice loads the
-       sampling clocks with about 1 pF a spine and the bootstrap nodes with wiring its sizes
-       ignore (pending row frontend).
+       figures. A bootstrapped switch (pf_boot) meets 2 kohm at every corner on the schematic, and
+       drawn at a 15 um pitch its extracted slice meets the offset and decision budgets and
+       spreads the sampling instant by 18.6 and 22.3 ps at the slow corners. It is not yet in
+       the converter: there a 16-conversion ramp reads 2 to 6 LSB worst, because the 31 slices
+       kick the ladder together at the sampling edge (taps 10 to 42 mV low when SMP falls),
+       which the three-slice benches do not show (pending row frontend).
    * - DR15
      - A bootstrapped NMOS on VIN's side against a CMOS switch on the tap's side leaves about
        1.1 fC more on VIN's hold node, so thresholds rise 15 to 23 mV.
