@@ -31,14 +31,14 @@ vbase31 base31 0 dc {vtap31}
 bin1 in1src 0 v = v(base1) + v(direction)*v(ramp)
 bin16 in16src 0 v = v(base16) + v(direction)*v(ramp)
 bin31 in31src 0 v = v(base31) + v(direction)*v(ramp)
-* each slice's share of the converter's VIN source, 31 x 100 ohm and its segment of the column's VIN (9.5 fF),
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire,
 * which is what its hold capacitor tracks through
 rin1 in1src in1 3100
 rin16 in16src in16 3100
 rin31 in31src in31 3100
-cin1 in1 0 9.5f
-cin16 in16 0 9.5f
-cin31 in31 0 9.5f
+cin1 in1 0 2f
+cin16 in16 0 2f
+cin31 in31 0 2f
 
 * trim 1000
 xhi trhi vdd 0 sg13g2_tiehi

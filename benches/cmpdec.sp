@@ -42,12 +42,12 @@ vin31 in31src 0 pwl(0 {vtap31+overdrive}
 + {3.5n+2*period} {vtap31+overdrive} {3.6n+2*period} {vtap31-overdrive}
 + {3.5n+3*period} {vtap31-overdrive} {3.6n+3*period} {vtap31+overdrive}
 + {3.5n+4*period} {vtap31+overdrive} {3.6n+4*period} {vtap31-overdrive})
-* each slice's share of the converter's VIN source, 31 x 100 ohm and its segment of the column's VIN (9.5 fF),
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire,
 * which is what its hold capacitor tracks through
 rin1 in1src in1 3100
 rin31 in31src in31 3100
-cin1 in1 0 9.5f
-cin31 in31 0 9.5f
+cin1 in1 0 2f
+cin31 in31 0 2f
 
 * trim 1000
 xhi trhi vdd 0 sg13g2_tiehi

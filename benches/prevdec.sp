@@ -42,7 +42,7 @@ vclampb clampb 0 pwl(0 {vdd} 7.6n {vdd} 7.65n 0)
 
 .subckt prevdec_copy VDD VSS LEVEL CLAMPP CLAMPN CLK CLKB SMP SMPB TRHI TRLO IN TAP OUTP OUTN T TB
 rin LEVEL IN 3100
-cin IN VSS 9.5f
+cin IN VSS 2f
 vrefp refpsrc VSS {vrefp}
 vrefn refnsrc VSS {vrefn}
 rrefp refpsrc refp 10

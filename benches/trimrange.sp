@@ -24,14 +24,14 @@ xclocks clkin clk clkb smp smpb vdd 0 pf_slicebed absent=28
 vin1 in1src 0 dc {vtap1}
 vin16 in16src 0 dc {vtap16}
 vin31 in31src 0 dc {vtap31}
-* each slice's share of the converter's VIN source, 31 x 100 ohm and its segment of the column's VIN (9.5 fF),
+* each slice's share of the converter's VIN source, 31 x 100 ohm and a 31st of its 64 fF wire,
 * which is what its hold capacitor tracks through
 rin1 in1src in1 3100
 rin16 in16src in16 3100
 rin31 in31src in31 3100
-cin1 in1 0 9.5f
-cin16 in16 0 9.5f
-cin31 in31 0 9.5f
+cin1 in1 0 2f
+cin16 in16 0 2f
+cin31 in31 0 2f
 
 * trim code through kit buffers
 vtr3 tr3src 0 dc {vdd}

@@ -370,10 +370,10 @@ are open here and their rows stand on the pending list.
      - A slice pitch of at most 15 um, and every net along the column as 31 R-C segments fed
        at the middle.
      - The aperture bench reads the middle slice as well as the ends.
-     - Partly done. netlist/gen_levels.py writes VIN, SMP, SMPB, CLKC and CLKCB as 31 R-C
-       segments fed at the middle, at the present drawing's pitch of 44.9 um (TopMetal2 spines),
-       and the aperture bench reads tap 16 as well as the ends. The 15 um slice is drawn with
-       the bootstrapped switches and is not yet in the converter.
+     - Open. The aperture bench reads tap 16 as well as the ends. The column written as 31 R-C
+       segments at the present drawing's 44.9 um pitch took the typical sine from 1 to 2 LSB
+       (doc/failures/column_loads_sine.rst), so the converter keeps the lumped loads until the
+       15 um slice, drawn with the bootstrapped switches, is in the netlists.
    * - DR20
      - pf_srlatch's direct-reset devices have their sources on the comparator outputs, so a
        threshold follows the latch's starting state by 2.0 to 2.7 mV.

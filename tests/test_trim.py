@@ -37,8 +37,7 @@ def test_deck_gives_every_slice_its_own_source_and_ballast():
     for k, cell in ((1, "pf_cmp_t1"), (6, "pf_cmp_t1"), (7, "pf_cmp_t7"), (16, "pf_cmp_t7"), (24, "pf_cmp_t17"),
                     (25, "pf_cmp_t25"), (31, "pf_cmp_t25")):
         assert f"rin{k} insrc{k} in{k} 3100" in text
-        # one slice's segment of the column's VIN: 44.9 um x (4 um x 13 aF/um2 + 2 x 80 aF/um)
-        assert f"cin{k} in{k} 0 9.5188f" in text
+        assert f"cin{k} in{k} 0 {64 / 31:.4f}f" in text
         assert f"tr{k}_3 tr{k}_2 tr{k}_1 tr{k}_0 vdd 0 {cell}\n" in text
     assert len(re.findall(r" pf_cmp_t\d+\n", text)) == 31
     assert text.count(" pf_srlatch") == 31
