@@ -467,3 +467,71 @@ A second clean-clone run at commit d7c25f2 (documents and one refactor of the mo
 writer, whose decks came out byte for byte the same) passed after 71.3 minutes and 347 minutes of
 CPU (user 20790 s, system 36 s), spec group 3774 s, faults 469 s, with every figure equal to the
 run at 6334ee9.
+
+The clean-clone run at commit 3fba8cf (the SR latch without direct-reset devices, and the new
+benches prevdec and aperture in CI) passed after 69.7 minutes on 8 cores and 353 minutes of CPU
+(user 21170 s, system 31 s): spec group 3699 s, faults 452 s, and pemroflash_slice SIGNOFF PASS.
+The blocks' crossings (``make -k -j4 crossings``) ran beside it for its last 25 minutes. Its
+runs' own times, from each run folder's first and last file:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 40 26
+
+   * - Bench
+     - Corners or samples
+     - Time each
+   * - ramp
+     - tt, ss_hot, ss_cold, ff_hot
+     - 31.4, 26.1, 28.0, 31.7 min
+   * - sine
+     - tt
+     - 33.3 min, started about 29 minutes into the run
+   * - trim
+     - ten samples at tt
+     - 5.9 to 7.5 min (65 min in all)
+   * - agreement
+     - three samples at tt
+     - 6.4 to 6.7 min
+   * - model
+     - ss_hot, ss_cold
+     - 3.3, 3.4 min
+   * - power
+     - tt
+     - 9.5 min
+   * - ramp500
+     - ss_hot, ss_cold
+     - 8.2, 8.9 min
+   * - trimrange
+     - four corners
+     - 4.6 to 5.0 min
+   * - bubble
+     - four corners
+     - 4.0 to 4.3 min
+   * - encdelay
+     - ss_hot
+     - 3.0 min
+   * - prevdec (new)
+     - four corners
+     - 2.8 to 3.0 min
+   * - settle (steps both ways)
+     - four corners
+     - 2.5 to 2.9 min
+   * - tracker_cosim
+     - four corners
+     - 2.2 to 2.6 min
+   * - aperture (new)
+     - four corners
+     - 1.6 to 1.8 min
+   * - tracker_flow, tracker, tracker_reset
+     - no corner
+     - 0.8, under 0.1, under 0.1 min
+   * - cmpdec
+     - ss_hot, ss_cold
+     - 0.3 min each
+
+The runs' own times add up to about 355 minutes. The two new benches add about 18 minutes of CPU
+and run in the first half, so the sine still sets the end of the spec group. The run before it,
+at c8ab111 with the column's nets as R-C segments at the present 44.9 um pitch, ended SIGNOFF
+FAIL on function_typical (2 LSB) after 70 minutes and was stopped in its faults
+(doc/failures/column_loads_sine.rst).

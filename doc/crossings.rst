@@ -56,14 +56,92 @@ at 0.65 and 1.05 V, as at every corner.
      - wcs
      - fast devices on high-resistance, high-capacitance passives
 
-Results
--------
+Results on the extracted slices
+-------------------------------
 
-All figures are from the schematic, from one ``make -k -j2 crossings`` run made before the
+The same ``make -k -j4 crossings`` was run again at commit 3fba8cf plus the sweeps' layout keys,
+so cmpdec, trimrange and ramp16 hold the four drawn slices' extraction, and bubble, encdelay and
+ramp16 the SR latch without direct-reset devices. Every block holds its row at every crossing.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - Bench (limit)
+     - ss_high_cold
+     - ff_low_hot
+     - tt_low_cold
+     - tt_high_hot
+     - ss_bcs_hot
+     - ff_wcs_hot
+   * - cmpdec, decision (1.2 ns)
+     - 0.811 ns
+     - 0.798 ns
+     - 0.849 ns
+     - 0.713 ns
+     - 1.106 ns
+     - 0.599 ns
+   * - cmpdec, wrong decisions (0)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - trimrange, reach (20 mV)
+     - 25.3 mV
+     - 32.1 mV
+     - 27.4 mV
+     - 35.8 mV
+     - 27.5 mV
+     - 38.3 mV
+   * - bubble, correct cases (60), Z moves after EVAL (0)
+     - 60, 0
+     - 60, 0
+     - 60, 0
+     - 60, 0
+     - 60, 0
+     - 60, 0
+   * - encdelay, delay (1.2 ns)
+     - 0.672 ns
+     - 0.693 ns
+     - 0.861 ns
+     - 0.580 ns
+     - 1.046 ns
+     - 0.500 ns
+   * - encdelay, union and wrong codes (0)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - ramp16, worst error (1 LSB)
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+     - 1 LSB
+   * - ramp16, codes present (16 conversions)
+     - 17
+     - 17
+     - 17
+     - 17
+     - 17
+     - 17
+
+The slowest decision is at ss_bcs_hot (1.106 ns), against 1.136 ns at ss_hot in the sign-off run,
+and the smallest reach at ss_high_cold (25.3 mV) against 24.7 mV at ss_cold. The encoder delay
+stretch row (0.8 ns) is missed at ss_bcs_hot and tt_low_cold, as before.
+
+Results on the schematic
+------------------------
+
+These figures are from the schematic, from one ``make -k -j2 crossings`` run made before the
 slice was drawn: the comparator was then one cell, pf_cmp, with 3 fF of wire load on each
 first-stage node, and every other cell and bench was as in the sign-off of that time. The drawn
-slices carry more load on those nodes (doc/notes_layout.rst), and the crossings have not been
-run on their extraction. The limits are the sign-off rows', applied here although no row names
+slices carry more load on those nodes (doc/notes_layout.rst). The limits are the sign-off rows', applied here although no row names
 these conditions.
 
 .. list-table::

@@ -338,7 +338,8 @@ are open here and their rows stand on the pending list.
      - A CI row on the untrimmed thresholds of taps 1, 16 and 31 with nominal devices (within
        6 mV).
      - Open, with the front end. The row offset_midscale runs on the aperture bench at every
-       corner; with the CMOS switches on both inputs it reads 1.9 mV at ss_hot.
+       corner; with the CMOS switches on both inputs it is met at 4.02, 2.51, 1.35 and 5.17 mV
+       (tt, ss_hot, ss_cold, ff_hot, CI run at 3fba8cf).
    * - DR16
      - The tap side restores its hold node after the kick through the same weak switch, so the
        kick residue follows the previous decision by 3.2 to 5.3 mV at ss.

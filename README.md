@@ -64,56 +64,60 @@ curves.
 |---|---|---|---|---|---|---|---|
 | bubble_correction | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic | met |
 | bubble_eval_order (own) | 0 | 0 | 0 | 0 | 0 | bubble, schematic | met |
-| encoder_delay | 1.2 ns | | 1.054 ns | | | encdelay, schematic | met |
+| encoder_delay | 1.2 ns | | 1.035 ns | | | encdelay, schematic | met |
 | late_decision_union (own) | 0 | | 0 | | | encdelay, schematic | met |
 | comparator_decision | 1.2 ns | | 1.136 ns | 1.166 ns | | cmpdec, extracted | met |
 | cmpdec_sign (own) | 0 | | 0 | 0 | | cmpdec, extracted | met |
 | trim_range | 20 mV | 31.3 mV | 30.4 mV | 24.7 mV | 33.7 mV | trimrange, extracted | met |
-| power | 4 mW | 3.90 mW | | | | power, extracted | met |
+| power | 4 mW | 3.91 mW | | | | power, extracted | met |
 | function_typical | 1 LSB | 1 LSB | | | | sine, extracted | met |
 | function_corners | 1 LSB | 1 LSB | 1 LSB | 1 LSB | 1 LSB | ramp, extracted | met |
 | ramp_codes | 32 | 32 | 32 | 32 | 32 | ramp, extracted | met |
-| trim_error | 3.75 mV | 2.69 mV, worst of 10 samples (2.06 to 2.69) | | | | trim, extracted | met |
-| trim_error_before (stretch) | none | 15.25 to 24.25 mV | | | | trim, extracted | printed |
-| model_agreement | 0.15 LSB | 0.05 LSB, worst of 3 samples (0.01 to 0.05) | | | | agreement, extracted, and the model | met |
-| sndr | 28 dB | | 25.3 dB | 22.8 dB | | model bench, extracted slices, and the model | not met |
+| trim_error | 3.75 mV | 2.44 mV, worst of 10 samples (2.06 to 2.44) | | | | trim, extracted | met |
+| trim_error_before (stretch) | none | 15.75 to 27.75 mV | | | | trim, extracted | printed |
+| model_agreement | 0.15 LSB | 0.04 LSB, worst of 3 samples (0.01 to 0.04) | | | | agreement, extracted, and the model | met |
+| sndr | 28 dB | | 25.4 dB | 23.1 dB | | model bench, extracted slices, and the model | not met |
 | tracker_loop (own) | 0 | 0 | 0 | 0 | 0 | tracker_cosim, schematic, tracker in d_cosim | met |
 | tracker_bench | 0 | 0 of 330 cycles | | | | tracker, Icarus | met |
 | tracker_reset, tracker_reset_value (own) | 0, 0 | 0, 0 | | | | tracker_reset, Icarus | met |
 | tracker_route | 0 | 0 | | | | tracker_flow, OpenROAD | met |
 | tracker_setup, tracker_hold | 0 ns | 0.0755 ns, 0.045 ns (worst of slow and fast, 5% derate) | | | | tracker_flow, OpenROAD | met |
-| frontend_settled (own) | 1.25 mV | 9.35 mV | 31.4 mV | 39.7 mV | 1.53 mV | settle, extracted | not met |
-| encoder_delay_fast (stretch) | 0.8 ns | | 1.054 ns | | | encdelay, schematic | not met |
+| prevdec (own) | 1.25 mV | 0.05 mV | 0.20 mV | 0.15 mV | 0.00 mV | prevdec, extracted | met |
+| offset_midscale (own) | 6 mV | 4.02 mV | 2.51 mV | 1.35 mV | 5.17 mV | aperture, extracted | met |
+| aperture_spread (own) | 20 ps | (80.0 ps) | 197.9 ps | 270.9 ps | (17.6 ps) | aperture, extracted | not met |
+| frontend_settled (own), steps both ways | 1.25 mV | 7.91 mV | 22.47 mV | 27.70 mV | 1.18 mV | settle, extracted | not met |
+| encoder_delay_fast (stretch) | 0.8 ns | | 1.035 ns | | | encdelay, schematic | not met |
 | ramp_500 (stretch) | 32 | | 1 | 1 | | ramp500, extracted | not met |
 
-Every figure in the table comes from the clean-clone CI run at commit 6334ee9 (`.ci/run` with an
-empty HOME, 74.8 minutes on 8 cores, 364 CPU-minutes): pemroflash ended SIGNOFF OPEN with 20 of
-22 spec items passed and the other two on the pending list, its three planted faults caught, and
-pemroflash_slice ended SIGNOFF PASS. In that run the slope tracker drove DIR in every converter
-bench.
+Every figure in the table comes from the clean-clone CI run at commit 3fba8cf (`.ci/run` with an
+empty HOME on 8 cores; doc/cpu_time.rst gives its times): pemroflash ended SIGNOFF OPEN with 22 of
+25 spec items passed and the other three on the pending list, and pemroflash_slice ended SIGNOFF
+PASS. In that run the slope tracker drove DIR in every converter bench. The figures in
+parentheses are printed at corners where the row does not apply.
 
 The sndr row misses at both slow corners because of the front end: the model's SNDR from its
 trimmed thresholds alone is 31.3 and 31.5 dB, and the aperture spread (199 and 272 ps from tap 1
-to tap 31) and the tracking memory (6.2 and 8.3% of a full-scale step at tap 1) take it to 25.3
-and 22.8 dB (doc/notes_model.rst). The transistor sine at the same corners reads 24.3 and 23.9 dB
+to tap 31) and the tracking memory (6.2 and 8.3% of a full-scale step at tap 1) take it to 25.4
+and 23.1 dB (doc/notes_model.rst). The transistor sine at the same corners reads 24.3 and 23.9 dB
 with a worst code error of 3 and 5 LSB, against the model's 25.3 and 23.0 dB and 2 and 3 LSB on
-the same record (`make sine-corners sine-compare`, DIR then still from the bench). The redesigned front end (bootstrapped input
-switches) is the fix. The agreement row compares the largest DNL of the 31 trimmed thresholds
+the same record (`make sine-corners sine-compare`, DIR then still from the bench, run before the
+latest SR latch). Bootstrapped input switches are the fix. They are designed and drawn with a
+15 um slice but are not yet in the converter, because with them the whole converter reads every
+code high (doc/failures/bootstrap_converter_kick.rst, pending row frontend). The agreement row compares the largest DNL of the 31 trimmed thresholds
 from the transistors' own trim with the model's prediction from each slice's untrimmed
 threshold and step (doc/notes_agreement.rst).
 
 The sampled front end meets the specification's transistor rows at every corner on the ramp and
 the typical sine, but several of its own budgets are open (signoff/pending, rows frontend and
 frontend_settled, doc/notes_frontend.rst). The input switch is 11.6 kohm at 0.65 V at ss_cold
-against 2 kohm, so the hold nodes are 9.35 to 39.7 mV from settled after a full-scale step
-(extracted) and the aperture spread is 79, 192 and 273 ps at tt, ss_hot and ss_cold (aperture
-bench, schematic) against 20 ps. With a shared VIN the front end puts all 31 thresholds -4.0 to
+against 2 kohm, so the hold nodes are 7.91 to 27.70 mV from settled after full-scale steps
+both ways at tt and the slow corners and the aperture spread is 80, 198 and 271 ps at tt, ss_hot
+and ss_cold (settle and aperture benches, extracted) against 1.25 mV and 20 ps. With a shared VIN the front end puts all 31 thresholds -4.0 to
 +6.5 mV from ideal over the four corners (`make frontend-check`, mid-scale trim, schematic),
 within 2.56 mV of the slice benches except at ss_hot (3.19 mV against 3.125 mV), and VIN through
 50, 100 and 200 ohm moves a threshold by up to 2.0 mV against 1.25 mV (`make frontend-source`,
 tt, schematic). The blocks' shortest benches held their rows at six crossings of the supply,
-temperature and passive ranges on the schematic, before the slice was drawn (doc/crossings.rst);
-they have not been run on the extraction.
+temperature and passive ranges, on the drawn slices' extraction (doc/crossings.rst).
 
 ## Commands
 

@@ -59,30 +59,33 @@ four drawn comparator slices' extraction, with the ladder, clock generator, latc
 as schematics beside them; "schematic" means a bench with no slice in it; "model" means the
 Python model with parameters from its own block simulations at the corner, which hold extracted
 slices. Unless the table names another run, a figure comes from the clean-clone CI run at
-commit 6334ee9, in which the slope tracker drove DIR in every converter bench.
+commit 3fba8cf, in which the slope tracker drove DIR in every converter bench.
 
 | Parameter | Limit | tt | ss_hot | ss_cold | ff_hot | Run, netlist |
 |---|---|---|---|---|---|---|
 | Resolution, sample rate | | 5 bits, 250 MS/s | | | | |
 | Codes present, 128-conversion ramp | 32 | 32 | 32 | 32 | 32 | ramp, extracted |
 | Worst code error, ramp | 1 LSB | 1 | 1 | 1 | 1 | ramp, extracted |
-| Worst code error, -0.5 dBFS sine at 99.6 MHz | 1 LSB | 1 | 3 | 5 | | sine, extracted (ss by `make sine-corners`, DIR from the bench) |
-| SNDR, -0.5 dBFS at 99.6 MHz, 128 points | | | 24.3 dB | 23.9 dB | | sine, extracted (`make sine-compare`, DIR from the bench) |
-| SNDR, -0.5 dBFS near 0.4 fs, 4096 points | 28 dB | | 25.3 dB | 22.8 dB | | model, not met |
-| SNDR, -0.5 dBFS at 25 MHz, 4096 points | | | 30.0 dB | 28.9 dB | | model |
-| Max DNL after trim, 31 thresholds | | 0.26 to 0.37 LSB (3 samples) | | | | agreement, extracted |
-| Model against transistors, max DNL | 0.15 LSB | 0.01 to 0.05 LSB | | | | agreement, extracted, and model |
-| Threshold error after trim | 3.75 mV | 2.06 to 2.69 mV (10 samples) | | | | trim, extracted |
-| Threshold error before trim | | 15.25 to 24.25 mV | | | | trim, extracted |
+| Worst code error, -0.5 dBFS sine at 99.6 MHz | 1 LSB | 1 | 3 | 5 | | sine, extracted (ss by `make sine-corners` at 6334ee9, DIR from the bench) |
+| SNDR, -0.5 dBFS at 99.6 MHz, 128 points | | | 24.3 dB | 23.9 dB | | sine, extracted (`make sine-compare` at 6334ee9, DIR from the bench) |
+| SNDR, -0.5 dBFS near 0.4 fs, 4096 points | 28 dB | | 25.4 dB | 23.1 dB | | model, not met |
+| SNDR, -0.5 dBFS at 25 MHz, 4096 points | | | 29.4 dB | 28.7 dB | | model |
+| Max DNL after trim, 31 thresholds | | 0.29 to 0.32 LSB (3 samples) | | | | agreement, extracted |
+| Model against transistors, max DNL | 0.15 LSB | 0.01 to 0.04 LSB | | | | agreement, extracted, and model |
+| Threshold error after trim | 3.75 mV | 2.06 to 2.44 mV (10 samples) | | | | trim, extracted |
+| Threshold error before trim | | 15.75 to 27.75 mV | | | | trim, extracted |
 | Trim reach from 1000, smaller direction | 20 mV | 31.3 mV | 30.4 mV | 24.7 mV | 33.7 mV | trimrange, extracted |
 | Comparator decision at 6.25 mV | 1.2 ns | | 1.136 ns | 1.166 ns | | cmpdec, extracted |
-| Encoder delay, last latch to code | 1.2 ns | | 1.054 ns | | | encdelay, schematic |
+| Encoder delay, last latch to code | 1.2 ns | | 1.035 ns | | | encdelay, schematic |
+| Threshold shift with the previous decision | 1.25 mV | 0.05 mV | 0.20 mV | 0.15 mV | 0.00 mV | prevdec, extracted |
+| Untrimmed threshold from its tap, taps 1, 16, 31 | 6 mV | 4.02 mV | 2.51 mV | 1.35 mV | 5.17 mV | aperture, extracted |
 | Single bubbles decoded by the slope rule | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic |
 | Codes checked with the tracker driving DIR | 24 of 24 | 24 | 24 | 24 | 24 | tracker_cosim, schematic |
-| Power at 250 MS/s | 4 mW | 3.90 mW | | | | power, extracted |
-| Power of the front end, encoder side, ladder | | 3.31, 0.49, 0.10 mW | | | | power_blocks (`make power-blocks`), extracted |
+| Power at 250 MS/s | 4 mW | 3.91 mW | | | | power, extracted |
+| Power of the front end, encoder side, ladder | | 3.31, 0.49, 0.10 mW | | | | power_blocks (`make power-blocks` at 6334ee9), extracted |
 | Sampled noise, input-referred (estimate) | | | 0.48 mV | 0.38 mV | | model bench, .noise and kT/C |
-| Aperture spread, tap 1 to tap 31 | | | 199 ps | 272 ps | | model bench, extracted |
+| Aperture spread, taps 1, 16 and 31 | 20 ps | 80 ps | 198 ps | 271 ps | 18 ps | aperture, extracted, not met |
+| Hold nodes from settled after full-scale steps | 1.25 mV | 7.91 mV | 22.47 mV | 27.70 mV | 1.18 mV | settle, extracted, not met |
 | Tracker CLK to DIR (routed, 5% derate) | | | 0.62 ns (slow Liberty) | | 0.24 ns (fast Liberty) | tracker_flow, OpenROAD |
 
 The converter meets every binding transistor row at every corner with ramps and with the
@@ -95,18 +98,18 @@ macro's purpose, is converted within 1 LSB at every corner (ramp).
 ## Curves
 
 DNL and INL after the production trim, mismatch sample 1 at tt (trim bench of the CI run at
-commit 6334ee9, extracted):
+commit 3fba8cf, extracted):
 
 ![DNL and INL after trim](datasheet_thresholds.png)
 
 Ramp transfer at tt, 128 conversions with nominal devices and mid-scale trim, each code against
-VIN at the converter's fitted sampling instant (ramp bench of the CI run at commit 6334ee9,
+VIN at the converter's fitted sampling instant (ramp bench of the CI run at commit 3fba8cf,
 extracted):
 
 ![Ramp transfer](datasheet_transfer.png)
 
 SNDR against input frequency at the slow corners, from the model (`benches/plot_datasheet.py sndr`, 4096-point records, on the parameters of the model bench in the
-CI run at commit 6334ee9, whose block simulations hold extracted slices):
+CI run at commit 3fba8cf, whose block simulations hold extracted slices):
 
 ![SNDR against input frequency](datasheet_sndr.png)
 
