@@ -96,55 +96,52 @@ sampling instant, which is the kick residue on the shared nodes.
    :header-rows: 1
    :widths: 36 16 16 16 16
 
-   * - prevdec (schematic, mV from tap 16)
+   * - prevdec (extracted, mV from tap 16)
      - tt
      - ss_hot
      - ss_cold
      - ff_hot
    * - previous decision high
-     - -0.317
-     - 4.517
-     - 27.319
-     - 4.175
+     - 1.733
+     - -1.489
+     - 0.220
+     - 3.882
    * - previous decision low
-     - -0.317
-     - 4.517
-     - 27.368
-     - 4.175
+     - 1.782
+     - -1.294
+     - 0.366
+     - 3.882
    * - no decision, latch high
-     - -0.317
-     - 4.517
-     - 27.368
-     - 4.175
+     - 1.782
+     - -1.343
+     - 0.366
+     - 3.882
    * - no decision, latch low
-     - -0.317
-     - 4.517
-     - 27.368
-     - 4.175
+     - 1.782
+     - -1.343
+     - 0.366
+     - 3.882
    * - spread_mv (limit 1.25)
-     - 0.000
-     - 0.000
      - 0.049
+     - 0.195
+     - 0.146
      - 0.000
    * - tap_residue_mv
-     - -0.0001
-     - -0.0002
-     - 0.0002
-     - 0.0000
+     - -0.008
+     - -0.026
+     - -0.023
+     - -0.002
    * - input_residue_mv
-     - 0.0003
-     - 0.0024
-     - 0.0026
-     - -0.0002
+     - 0.009
+     - 0.047
+     - 0.039
+     - 0.004
 
-These come from the runs prevdec_tt, prevdec_ss_hot, prevdec_ss_cold and prevdec_ff_hot, with
-the first, unsized pf_boot in the slice, so they will move when the switch is sized. The large
-offset at ss_cold (27 mV) belongs to that switch and does not enter the spread. The kick residue
-on the shared nodes is under 0.01 mV at every corner, so it does not set the spread. The same bench with the previous latch in a
-scratch copy gave 1.270 mV at tt, all of it between the two latch states (-0.952 mV with the
-latch high, 0.317 mV with it low), so the bench sees the effect that the previous latch had. With
-the new latch and the earlier CMOS input switch in a scratch copy, ss_cold gave 0.049 mV. The
-extracted slice has not been run.
+These come from the clean-clone CI run at commit 3fba8cf, with the extracted tap-16 slice and its
+CMOS input switches. The kick residue on the shared nodes is under 0.05 mV at every corner, so it
+does not set the spread. An earlier run of the same bench with the previous latch in a scratch
+copy gave 1.270 mV at tt, all of it between the two latch states (-0.952 mV with the latch high,
+0.317 mV with it low), so the bench sees the effect that the previous latch had.
 
 Correction and a·b̄ gates
 ------------------------
