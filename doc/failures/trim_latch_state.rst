@@ -50,7 +50,9 @@ drain is cleared at every reset, so both outputs carry the same load in either s
 (doc/notes_encoder.rst, SR latch). The prevdec bench measures the tap-16 slice's threshold from
 both latch states and after both previous decisions. With the previous latch it gave 1.270 mV
 between the two latch states at tt (scratch copy, schematic). With the new latch the four
-thresholds agree within one step of its search (0.05 mV) at every corner (schematic).
+thresholds of the extracted slice lie within 0.05, 0.20, 0.15 and 0 mV at tt, ss_hot, ss_cold and
+ff_hot (CI run at 3fba8cf).
 
-The trim bench has not been rerun with the new latch. Its figures, and the order of its rounds
-that they depend on, still come from the previous latch.
+In the same CI run the trim bench, with the new latch, gave 2.06 to 2.44 mV after trim and 15.75
+to 27.75 mV before it over the ten samples, against 2.06 to 2.69 and 15.25 to 24.25 mV with the
+previous latch.
