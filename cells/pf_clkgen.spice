@@ -57,7 +57,7 @@ xsap SA CLKD VDD VDD sg13_lv_pmos w=2.5u l=0.13u ng=1 $ untimed, done within a s
 
 * sampling splitter
 * As on the comparator clocks, a pass gate stands in for the inverter, so SMP and SMPB switch
-* together and their overlap charges cancel on VIN and the taps.
+* together (doc/notes_clkgen.rst, Sampling clocks).
 xsrn SR SA VSS VSS sg13_lv_nmos w=3u l=0.13u ng=1 $ untimed edge
 xsrp SR SA VDD VDD sg13_lv_pmos w=6u l=0.13u ng=2 $ the timed edge, 1.0 mA at 173 A/m into GUP's pre-driver and TRK's stack
 xsfn SA VDD SF VSS sg13_lv_nmos w=2u l=0.13u ng=1 $ set against the inverter side: SMP and SMPB cross 50% within 5 ps of each other at every corner

@@ -46,8 +46,9 @@ The sampling edge has its own chain from the pin: an inverter (SA), a splitter l
 comparator clocks (SR through an inverter, SF through a pass gate), and a pre-driver on each side.
 GUP drives only SMPB's pull-up and GDN only SMP's pull-down, so each chain carries the gate of the
 one device whose edge it times. The pass gate is narrower than the inverter it stands in for,
-which keeps the 50% points of SMP and SMPB within 5 ps of each other at every corner. With SMP and
-SMPB aligned, the overlap charges of the NMOS and PMOS switches cancel on VIN and the taps.
+which keeps the 50% points of SMP and SMPB within 5 ps of each other at every corner. The
+alignment keeps the NMOS and PMOS switches' turn-off instants together, but their charge does not
+cancel: it still pulls VIN and the taps down for a short time at each sampling edge.
 
 The tracking edge comes from TRK, the NOR of the CLK pin and CLKC. It drives SMPB's pull-down,
 and TRKB (a NAND of TRK and SA) drives SMP's pull-up. Tracking therefore follows CLKC's own fall

@@ -78,7 +78,8 @@ commit 3fba8cf, in which the slope tracker drove DIR in every converter bench.
 | Comparator decision at 6.25 mV | 1.2 ns | | 1.136 ns | 1.166 ns | | cmpdec, extracted |
 | Encoder delay, last latch to code | 1.2 ns | | 1.035 ns | | | encdelay, schematic |
 | Threshold shift with the previous decision | 1.25 mV | 0.05 mV | 0.20 mV | 0.15 mV | 0.00 mV | prevdec, extracted |
-| Untrimmed threshold from its tap, taps 1, 16, 31 | 6 mV | 4.02 mV | 2.51 mV | 1.35 mV | 5.17 mV | aperture, extracted |
+| Untrimmed threshold from its tap, first decision after an operating point, three slices on the ladder, taps 1, 16, 31 | 6 mV | 4.02 mV | 2.51 mV | 1.35 mV | 5.17 mV | aperture, extracted |
+| Untrimmed threshold from ideal in continuous conversion, all 31 slices on a shared VIN, mid-scale trim | | 0 to +4.0 mV | -2.0 to +4.0 mV | -4.0 to +3.0 mV | +3.5 to +6.5 mV | frontend_check (`make frontend-check`, doc/notes_frontend.rst), schematic |
 | Single bubbles decoded by the slope rule | 60 of 60 | 60 | 60 | 60 | 60 | bubble, schematic |
 | Codes checked with the tracker driving DIR | 24 of 24 | 24 | 24 | 24 | 24 | tracker_cosim, schematic |
 | Power at 250 MS/s | 4 mW | 3.91 mW | | | | power, extracted |
@@ -135,6 +136,8 @@ The drawn comparator slice (pf_cmp_t25, `make layout`):
 
 **Input source.** VIN drives 31 hold capacitors of about 40 fF each through the slices' input
 switches while SMP is high, so the source sees about 1.3 pF for the track half of each cycle.
+At each sampling edge the input switches' charge pulls VIN down for about 0.1 ns, so a source that
+other circuits share sees a short dip once a cycle, deeper with a higher source impedance.
 The benches drive VIN through 100 ohm. With 50 and 200 ohm instead, a threshold moved by up to
 2.0 mV at tt (schematic, `make frontend-source`), over the 1.25 mV budget, so a source far from
 100 ohm costs up to about 0.16 LSB of threshold accuracy until the front end is redesigned.
