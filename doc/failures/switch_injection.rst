@@ -47,8 +47,8 @@ Fix
 ---
 
 The switches are 2 um of PMOS and 3 um of NMOS, and pf_clkgen splits SMP and SMPB with a pass
-gate so that both edges arrive together and the two devices turn off at one instant. The
-thresholds now sit 3.4 to 3.6 mV above the taps at tt, a flat offset that the trim takes up.
+gate so that both edges arrive together. The thresholds now sit 3.4 to 3.6 mV above the taps at
+tt, a flat offset that the trim takes up.
 
 The smaller PMOS misses the on-resistance budget at ss_cold (12.4 kohm at 0.65 V against
 2 kohm), where the NMOS is off over the whole range. At tt the pair is at most 3.2 kohm over 0.65
